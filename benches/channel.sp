@@ -1,0 +1,101 @@
+whole channel from a supply ramp: calibration through trim_search, then a 150,000 electron pulse
+.param ramp=10u qe=150000
+.csparam vdd={vdd}
+
+* SUPPLY
+Vsupply vsupply 0 PWL(0 0 {ramp} {vdd})
+Rsupply vsupply vdd 0.5
+
+* DETECTOR
+* 20 pF pad, 1 nA leakage leaving the input, and the signal charge delivered in 20 ns at 520 us.
+Cdet in 0 20p
+Ileak in 0 1n
+Isig in 0 PULSE(0 {qe*1.602e-19/20n} 520u 1n 1n 19n 1)
+
+* BENCH SOURCES
+Vref_source vref_source 0 0.6
+Rref vref_source vref 5k
+Vclk clk_source 0 PULSE(0 {vdd} 10u 10n 10n 9.99u 20u)
+Rclk clk_source clk 1k
+Vrst rst_source 0 PWL(0 0 20u 0 20.01u {vdd})
+Rrst rst_source rst_n 1k
+Crst rst_n 0 5f
+Cadc out 0 2p
+
+* CHANNEL
+.include spice/topqcal.spice
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+
+* SEARCH LOGIC
+* The first node of each bracket list is the vector's most significant bit.
+abridge_in [clk rst_n comp] [clk_d rst_n_d comp_d] bridge_in
+.model bridge_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n)
+asearch [clk_d rst_n_d comp_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_en_d csa_rst_d done_d] search
+.model search d_cosim(simulation="$ROOT/build/cosim/trim_search_cosim.so" delay=2n)
+abridge_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_en_d csa_rst_d done_d]
++ [trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l cmp_en_l csa_rst_l done_l] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+* Output resistance of the logic's drivers
+Rt5 trim5_l trim5 1k
+Rt4 trim4_l trim4 1k
+Rt3 trim3_l trim3 1k
+Rt2 trim2_l trim2 1k
+Rt1 trim1_l trim1 1k
+Rt0 trim0_l trim0 1k
+Rce cmp_en_l cmp_en 1k
+Rcr csa_rst_l csa_rst 1k
+Rdn done_l done 1k
+
+* The StrongARM regenerates in under a nanosecond. Trapezoidal steps ring on it and flip held decisions, so Gear and tight tolerances are used.
+.option method=gear reltol=1e-4 trtol=1
+
+.control
+set num_threads=1
+save v(out) v(in) v(vref) v(xdut.csa_out) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cmp_en) v(csa_rst) v(done) v(comp) i(vsupply)
+tran 20n 540u 0 100n uic
+
+* CALIBRATION
+meas tran pre find v(out) at=340u
+meas tran vref_pre find v(vref) at=340u
+meas tran base find v(out) at=500u
+meas tran vref_base find v(vref) at=500u
+let offset_pre_mv = (pre - vref_pre)*1000
+let offset_post_mv = (base - vref_base)*1000
+let baseline_err_mv = abs(offset_post_mv)
+meas tran t5 find v(trim5) at=500u
+meas tran t4 find v(trim4) at=500u
+meas tran t3 find v(trim3) at=500u
+meas tran t2 find v(trim2) at=500u
+meas tran t1 find v(trim1) at=500u
+meas tran t0 find v(trim0) at=500u
+let half = vdd/2
+let code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half) + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
+meas tran done_rise when v(done)=half rise=1
+let done_us = done_rise/1u
+
+* CSA SETTLING
+meas tran csa_final find v(xdut.csa_out) at=518u
+let hi = csa_final + 1m
+let lo = csa_final - 1m
+meas tran t_hi when v(xdut.csa_out)=hi cross=last from=20u to=518u
+meas tran t_lo when v(xdut.csa_out)=lo cross=last from=20u to=518u
+let csa_settle_us = (max(t_hi, t_lo) - 20u)/1u
+
+* POWER
+meas tran isupply avg i(vsupply) from=505u to=518u
+let power_mw = -isupply*vdd*1000
+
+* PULSE
+meas tran vmax max v(out) from=520u to=540u
+let peak_mv = (vmax - base)*1000
+
+echo "offset_pre_mv = $&offset_pre_mv"
+echo "offset_post_mv = $&offset_post_mv"
+echo "baseline_err_mv = $&baseline_err_mv"
+echo "code = $&code"
+echo "done_us = $&done_us"
+echo "csa_settle_us = $&csa_settle_us"
+echo "power_mw = $&power_mw"
+echo "peak_mv = $&peak_mv"
+.endc
+.end

@@ -1,0 +1,52 @@
+two 150,000 electron pulses 100 us apart against a single one, from the operating point
+.param qe=150000
+.include spice/topqcal.spice
+
+* SUPPLY AND DETECTOR
+Vsupply vdd 0 {vdd}
+Cdet in 0 20p
+Ileak in 0 1n
+Isig in 0 PULSE(0 {qe*1.602e-19/20n} 10u 1n 1n 19n 100u 2)
+
+* BENCH SOURCES
+* The logic's state after calibration: mid code, half-unit cell on, comparator off.
+Vref_source vref_source 0 0.6
+Rref vref_source vref 5k
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Rclk low clk 1k
+Rt5 high trim5 1k
+Rt4 low trim4 1k
+Rt3 low trim3 1k
+Rt2 low trim2 1k
+Rt1 low trim1 1k
+Rt0 low trim0 1k
+Rce low cmp_en 1k
+Rcr low csa_rst 1k
+Rdn high done 1k
+Cadc out 0 2p
+
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+
+.control
+set num_threads=1
+save v(out) v(xdut.csa_out)
+tran 10n 140u
+meas tran base1 find v(out) at=9.9u
+meas tran vmax1 max v(out) from=10u to=30u
+meas tran base2 find v(out) at=109.9u
+meas tran vmax2 max v(out) from=110u to=130u
+meas tran csa2 find v(xdut.csa_out) at=109.9u
+meas tran csa1 find v(xdut.csa_out) at=9.9u
+let peak1_mv = (vmax1 - base1)*1000
+let peak2_mv = (vmax2 - base1)*1000
+let base_shift_mv = (base2 - base1)*1000
+let peak2_over_peak1 = peak2_mv/peak1_mv
+let csa_left_mv = (csa2 - csa1)*1000
+echo "peak1_mv = $&peak1_mv"
+echo "peak2_mv = $&peak2_mv"
+echo "base_shift_mv = $&base_shift_mv"
+echo "peak2_over_peak1 = $&peak2_over_peak1"
+echo "csa_left_mv = $&csa_left_mv"
+.endc
+.end

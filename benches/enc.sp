@@ -1,0 +1,52 @@
+equivalent noise charge: an estimate from .noise, with the gain from a short transient at the same corner
+.param qe=15000
+.csparam qe={qe}
+.include spice/topqcal.spice
+
+* SUPPLY AND DETECTOR
+* .noise leaves ideal sources silent, so the leakage's shot noise 2qI is the thermal noise of
+* 51.7 MOhm held at 27 C, coupled to the input through a blocking capacitor.
+Vsupply vdd 0 {vdd}
+Cdet in 0 20p
+Ileak in 0 1n
+Rshot in shot 51.7meg temp=27
+Cshot shot 0 1
+Isig in 0 PULSE(0 {qe*1.602e-19/20n} 10u 1n 1n 19n 1)
+
+* BENCH SOURCES
+* The ac value of the reference source only names an input for .noise; the figure is output noise.
+Vref_source vref_source 0 dc 0.6 ac 1
+Rref vref_source vref 5k
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Rclk low clk 1k
+Rt5 high trim5 1k
+Rt4 low trim4 1k
+Rt3 low trim3 1k
+Rt2 low trim2 1k
+Rt1 low trim1 1k
+Rt0 low trim0 1k
+Rce low cmp_en 1k
+Rcr low csa_rst 1k
+Rdn high done 1k
+Cadc out 0 2p
+
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+
+.control
+set num_threads=1
+noise v(out) Vref_source dec 20 10 100meg
+setplot noise2
+let vnoise = onoise_total
+setplot noise1
+tran 10n 20u
+meas tran base find v(out) at=9.9u
+meas tran vmax max v(out) from=10u to=20u
+let gain_uv_per_e = (vmax - base)/qe*1e6
+let vnoise_uv = noise2.vnoise*1e6
+let enc_e = noise2.vnoise/(gain_uv_per_e*1e-6)
+echo "vnoise_uv = $&vnoise_uv"
+echo "gain_uv_per_e = $&gain_uv_per_e"
+echo "enc_e = $&enc_e"
+.endc
+.end

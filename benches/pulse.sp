@@ -1,0 +1,49 @@
+shaped pulse of a 150,000 electron charge, from the operating point
+.param qe=150000
+.include spice/topqcal.spice
+
+* SUPPLY AND DETECTOR
+Vsupply vdd 0 {vdd}
+Cdet in 0 20p
+Ileak in 0 1n
+Isig in 0 PULSE(0 {qe*1.602e-19/20n} 10u 1n 1n 19n 1)
+
+* BENCH SOURCES
+* The logic's state after calibration: mid code, half-unit cell on, comparator off.
+Vref_source vref_source 0 0.6
+Rref vref_source vref 5k
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Rclk low clk 1k
+Rt5 high trim5 1k
+Rt4 low trim4 1k
+Rt3 low trim3 1k
+Rt2 low trim2 1k
+Rt1 low trim1 1k
+Rt0 low trim0 1k
+Rce low cmp_en 1k
+Rcr low csa_rst 1k
+Rdn high done 1k
+Cadc out 0 2p
+
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+
+.control
+set num_threads=1
+save v(out) v(xdut.csa_out)
+tran 10n 40u
+meas tran base find v(out) at=9.9u
+meas tran csa_dc find v(xdut.csa_out) at=9.9u
+meas tran vmax max v(out) from=10u to=30u
+let slope = deriv(v(out))
+meas tran tpk when slope=0 fall=1 from=10.1u to=30u
+meas tran vtail find v(out) at=35u
+let peak_mv = (vmax - base)*1000
+let peaking_us = (tpk - 10u)/1u
+let tail_mv = (vtail - base)*1000
+echo "peak_mv = $&peak_mv"
+echo "peaking_us = $&peaking_us"
+echo "tail_mv = $&tail_mv"
+echo "csa_dc_v = $&csa_dc"
+.endc
+.end
