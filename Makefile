@@ -1,7 +1,7 @@
 CLEAN_DIRS :=
-SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test channel records
+.PHONY: all test channel records plots
 all: cosim
 
 # TESTS
@@ -14,6 +14,11 @@ test: cosim
 
 channel: cosim
 	signoff sim signoff/topqcal.toml channel --corner tt
+
+# PLOTS
+# doc/*.png are drawn by doc/plots.py from the waveforms of the last make test.
+plots:
+	python3 doc/plots.py
 
 
 # SEARCH LOGIC
@@ -58,7 +63,7 @@ clean:
 RECORD_CONFIG := records/review.toml
 RECORD_RUN = signoff sim $(RECORD_CONFIG)
 
-records: record-loopgain record-doublepulse record-comparator record-trimcase record-longreset
+records: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 
 record-loopgain:
 	$(RECORD_RUN) loop --corner tt --at shift=0,0.3,0.6 | tee records/loopgain.txt
@@ -69,10 +74,16 @@ record-doublepulse:
 	for corner in tt slow_cold fast_hot; do $(RECORD_RUN) doublepulse --corner $$corner; done | tee records/doublepulse.txt
 
 record-comparator:
-	for corner in tt slow_cold fast_hot; do $(RECORD_RUN) comparator --corner $$corner; done | tee records/comparator.txt
+	for corner in tt slow_cold fast_hot; do \
+	  $(RECORD_RUN) comparator --corner $$corner --out build/signoff/review.comparator.$$corner > build/comparator.$$corner.log 2>&1 & \
+	done; wait
+	cat build/comparator.tt.log build/comparator.slow_cold.log build/comparator.fast_hot.log | tee records/comparator.txt
+
+record-trimdac:
+	for corner in tt slow_cold fast_hot; do $(RECORD_RUN) trimdac --corner $$corner; done | tee records/trimdac.txt
 
 record-trimcase: cosim
 	$(RECORD_RUN) trimcase --corner tt | tee records/trimcase.txt
 
 record-longreset: cosim
-	$(RECORD_RUN) longreset --corner tt | tee records/longreset.txt
+	$(RECORD_RUN) longreset --corner tt --at trst=10m | tee records/longreset.txt

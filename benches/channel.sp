@@ -1,23 +1,24 @@
 whole channel from a supply ramp: calibration through trim_search, then a 150,000 electron pulse
-.param ramp=10u qe=150000
-.csparam vdd={vdd}
+.param ramp=10u qe=150000 trst=20u
+.csparam supply={vdd}
+.csparam trst={trst}
 
 * SUPPLY
 Vsupply vsupply 0 PWL(0 0 {ramp} {vdd})
 Rsupply vsupply vdd 0.5
 
 * DETECTOR
-* 20 pF pad, 1 nA leakage leaving the input, and the signal charge delivered in 20 ns at 520 us.
+* 20 pF pad, 1 nA leakage leaving the input, and the signal charge delivered in 20 ns 500 us after reset.
 Cdet in 0 20p
 Ileak in 0 1n
-Isig in 0 PULSE(0 {qe*1.602e-19/20n} 520u 1n 1n 19n 1)
+Isig in 0 PULSE(0 {qe*1.602e-19/20n} {trst+500u} 1n 1n 19n 1)
 
 * BENCH SOURCES
 Vref_source vref_source 0 0.6
 Rref vref_source vref 5k
 Vclk clk_source 0 PULSE(0 {vdd} 10u 10n 10n 9.99u 20u)
 Rclk clk_source clk 1k
-Vrst rst_source 0 PWL(0 0 20u 0 20.01u {vdd})
+Vrst rst_source 0 PWL(0 0 {trst} 0 {trst+10n} {vdd})
 Rrst rst_source rst_n 1k
 Crst rst_n 0 5f
 Cadc out 0 2p
@@ -52,42 +53,54 @@ Rdn done_l done 1k
 .control
 set num_threads=1
 save v(out) v(in) v(vref) v(xdut.csa_out) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cmp_en) v(csa_rst) v(done) v(comp) i(vsupply)
-tran 20n 540u 0 100n uic
+let t_stop = trst + 520u
+tran 20n $&t_stop 0 100n uic
+
+* TIMES AFTER RESET
+* The search ends at cycle 22; the baseline is read 24 cycles after rst_n rises and the pulse comes 20 us later.
+let t_pre = trst + 320u
+let t_base = trst + 480u
+let t_final = trst + 498u
+let t_pulse = trst + 500u
 
 * CALIBRATION
-meas tran pre find v(out) at=340u
-meas tran vref_pre find v(vref) at=340u
-meas tran base find v(out) at=500u
-meas tran vref_base find v(vref) at=500u
+meas tran pre find v(out) at=$&t_pre
+meas tran vref_pre find v(vref) at=$&t_pre
+meas tran base find v(out) at=$&t_base
+meas tran vref_base find v(vref) at=$&t_base
 let offset_pre_mv = (pre - vref_pre)*1000
 let offset_post_mv = (base - vref_base)*1000
 let baseline_err_mv = abs(offset_post_mv)
-meas tran t5 find v(trim5) at=500u
-meas tran t4 find v(trim4) at=500u
-meas tran t3 find v(trim3) at=500u
-meas tran t2 find v(trim2) at=500u
-meas tran t1 find v(trim1) at=500u
-meas tran t0 find v(trim0) at=500u
-let half = vdd/2
+meas tran t5 find v(trim5) at=$&t_base
+meas tran t4 find v(trim4) at=$&t_base
+meas tran t3 find v(trim3) at=$&t_base
+meas tran t2 find v(trim2) at=$&t_base
+meas tran t1 find v(trim1) at=$&t_base
+meas tran t0 find v(trim0) at=$&t_base
+let half = supply/2
 let code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half) + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
 meas tran done_rise when v(done)=half rise=1
-let done_us = done_rise/1u
+let done_us = (done_rise - trst)/1u
 
 * CSA SETTLING
-meas tran csa_final find v(xdut.csa_out) at=518u
+meas tran csa_final find v(xdut.csa_out) at=$&t_final
 let hi = csa_final + 1m
 let lo = csa_final - 1m
-meas tran t_hi when v(xdut.csa_out)=hi cross=last from=20u to=518u
-meas tran t_lo when v(xdut.csa_out)=lo cross=last from=20u to=518u
-let csa_settle_us = (max(t_hi, t_lo) - 20u)/1u
+meas tran t_hi when v(xdut.csa_out)=hi cross=last from=$&trst to=$&t_final
+meas tran t_lo when v(xdut.csa_out)=lo cross=last from=$&trst to=$&t_final
+let csa_settle_us = (max(t_hi, t_lo) - trst)/1u
 
 * POWER
-meas tran isupply avg i(vsupply) from=505u to=518u
-let power_mw = -isupply*vdd*1000
+let t_p0 = trst + 485u
+meas tran isupply avg i(vsupply) from=$&t_p0 to=$&t_final
+let power_mw = -isupply*supply*1000
 
 * PULSE
-meas tran vmax max v(out) from=520u to=540u
+meas tran vmax max v(out) from=$&t_pulse to=$&t_stop
 let peak_mv = (vmax - base)*1000
+
+* Waveforms for doc/plots.py, in this run's own folder
+wrdata channel_waves.dat v(xdut.csa_out) v(out) v(vref) v(done)
 
 echo "offset_pre_mv = $&offset_pre_mv"
 echo "offset_post_mv = $&offset_post_mv"

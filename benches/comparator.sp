@@ -1,19 +1,33 @@
-comparator trip point, kickback, hold and enable with a stand-in out network
+comparator on the real out network: trip point, kick on out and vref, hold, at 5 ns and 50 ns clock edges
 
 * Gear and tight tolerances: the latch decides in under a nanosecond, and looser steps gave a false 1 mV offset.
 .option method=gear reltol=1e-4 trtol=1
 .param clk_edge=5n
-.param ibscale=1
-.param vref=0.6
+.param vout=0.6
 .param tperiod=20u
 .param tramp=60u
 .param ncycles=60
 .param tcheck={tramp+ncycles*tperiod}
 
-* SUPPLY AND BIAS STAND-IN
+* SUPPLY
 Vdd vdd 0 {vdd}
-Vdd_cmp vdd_cmp 0 {vdd}
-Iib ib 0 {2u*ibscale}
+
+* OUT NETWORK
+* The real source of out: reference, shaper with its follower and R_ls, DAC at mid code and the ADC load.
+* csa_out is held at the CSA's resting level. The shaper's servo keeps its own 0.6 V, so out stays put
+* while the comparator's vref input is ramped across it.
+Vcsa csa_source 0 0.66
+Rcsa csa_source csa_out 100k
+Vservo servo_ref 0 0.6
+Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref
+Xlp ibp_csa ibp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+Xln ibn_csa ibn_csa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xshp vdd 0 csa_out out servo_ref cmp_en ib_shp shaper
+Xdac vdd 0 out ib_dac high low low low low low low trimdac
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Cw_out out 0 40f
+Cadc out 0 2p
 
 * CLOCK AND ENABLE
 * Rising clock edges at multiples of tperiod, evaluation on the falling edge half a period later.
@@ -22,19 +36,16 @@ Rclk clk_source clk 1k
 Ven en_source 0 pwl(0 0 40u 0 40.01u {vdd})
 Ren en_source cmp_en 1k
 
-* INPUT NETWORK
-* inp ramps from vref - 3 mV to vref + 3 mV over ncycles clock periods, then sits at vref + 1 mV,
-* vref - 1 mV and vref + 1 mV for three periods each.
-Vramp ramp 0 pwl(0 {vref-3m} {tramp} {vref-3m} {tcheck} {vref+3m}
-+ {tcheck+0.1u} {vref+1m} {tcheck+3*tperiod} {vref+1m} {tcheck+3*tperiod+0.1u} {vref-1m}
-+ {tcheck+6*tperiod} {vref-1m} {tcheck+6*tperiod+0.1u} {vref+1m})
-XRls ramp inp 0 sky130_fd_pr__res_high_po_0p35 l=15.66
-Cadc inp 0 2p
-Vref vref_source 0 {vref}
-Rref vref_source inn 5k
+* BENCH VREF
+* vref ramps from out + 3 mV down to out - 3 mV over ncycles clock periods, then sits at out - 1 mV,
+* out + 1 mV and out - 1 mV for three periods each, so the comparator sees inp - inn as in the block bench.
+Vramp vref_source 0 pwl(0 {vout+3m} {tramp} {vout+3m} {tcheck} {vout-3m}
++ {tcheck+0.1u} {vout-1m} {tcheck+3*tperiod} {vout-1m} {tcheck+3*tperiod+0.1u} {vout+1m}
++ {tcheck+6*tperiod} {vout+1m} {tcheck+6*tperiod+0.1u} {vout-1m})
+Rref vref_source vref 5k
 
 * DEVICE UNDER TEST
-Xcmp vdd_cmp 0 inp inn clk cmp_en comp ib comparator
+Xcmp vdd 0 out vref clk cmp_en comp ib_cmp comparator
 
 * The symmetric operating point leaves the SR latch metastable and drawing crowbar current until the
 * first evaluation, so start it from a defined state.
@@ -47,6 +58,11 @@ XMload_p comp_b comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 
 .control
 set num_threads=1
 set noaskquit
+op
+let vout_dc = v(out)
+set vout_text = "$&vout_dc"
+setplot const
+alterparam vout = $vout_text
 let tperiod = 20u
 let tramp = 60u
 let ncycles = 60
@@ -54,54 +70,36 @@ let tcheck = tramp + ncycles * tperiod
 let tstop = tcheck + 9 * tperiod
 let tstep = 20n
 
-* cases: 1 nominal, 2 clock edges of 50 ns, 3 bias +12%, 4 bias -9%
-foreach case 1 2 3 4
+* cases: 1 clock edges of 5 ns, 2 clock edges of 50 ns
+foreach case 1 2
   if $case = 1
     alterparam clk_edge = 5n
-    alterparam ibscale = 1
   end
   if $case = 2
     alterparam clk_edge = 50n
-    alterparam ibscale = 1
-  end
-  if $case = 3
-    alterparam clk_edge = 5n
-    alterparam ibscale = 1.12
-  end
-  if $case = 4
-    alterparam clk_edge = 5n
-    alterparam ibscale = 0.91
   end
   reset
   tran 20n $&tstop 0 20n
 
-  * KICKBACK AND SUPPLY CURRENT FROM THE RAW WAVEFORMS
+  * KICKBACK FROM THE RAW WAVEFORMS
   let tk0 = tramp
-  let dist_inp = v(inp) - v(ramp)
-  let dist_inn = v(inn) - v(vref_source)
+  let dist_inp = v(out) - $vout_text
+  let dist_inn = v(vref) - v(vref_source)
   meas tran kick_inp_max max dist_inp from=$&tk0 to=$&tcheck
   meas tran kick_inp_min min dist_inp from=$&tk0 to=$&tcheck
   meas tran kick_inn_max max dist_inn from=$&tk0 to=$&tcheck
   meas tran kick_inn_min min dist_inn from=$&tk0 to=$&tcheck
-  meas tran idd_off avg i(vdd_cmp) from=5u to=39u
-  meas tran idd_on avg i(vdd_cmp) from=$&tk0 to=$&tcheck
   let kick_inp_mv = 1000 * max(kick_inp_max, -kick_inp_min)
   let kick_inn_mv = 1000 * max(kick_inn_max, -kick_inn_min)
-  let idd_off_na = -1e9 * idd_off
-  let idd_on_ua = -1e6 * idd_on
   set kick_inp_text = "$&kick_inp_mv"
   set kick_inn_text = "$&kick_inn_mv"
-  set idd_off_text = "$&idd_off_na"
-  set idd_on_text = "$&idd_on_ua"
-  let idd_off_own_na = idd_off_na - 2000
-  set idd_off_own_text = "$&idd_off_own_na"
 
   * DECISIONS AND HOLD
   linearize
   let vc = v(comp)
   let vsupply = v(vdd)
   let vhalf = vsupply[0] / 2
-  let vd = v(inp) - v(inn)
+  let vd = v(out) - v(vref)
   let trip = 1
   let found = 0
   let hold_ok = 1
@@ -161,32 +159,17 @@ foreach case 1 2 3 4
   if $case = 1
     echo "trip_mv = $&trip_mv"
     echo "trip_found = $&found"
-    echo "kick_inp_mv = $kick_inp_text"
-    echo "kick_inn_mv = $kick_inn_text"
+    echo "kick_out_mv = $kick_inp_text"
+    echo "kick_vref_mv = $kick_inn_text"
     echo "hold_ok = $&hold_ok"
     echo "pm1mv_ok = $&pm1mv_ok"
-    echo "idd_on_ua = $idd_on_text"
-    echo "idd_off_na = $idd_off_text"
-    echo "idd_off_own_na = $idd_off_own_text"
   end
   if $case = 2
     echo "trip_mv_edge50 = $&trip_mv"
     echo "hold_ok_edge50 = $&hold_ok"
     echo "pm1mv_ok_edge50 = $&pm1mv_ok"
-    echo "kick_inp_mv_edge50 = $kick_inp_text"
-    echo "kick_inn_mv_edge50 = $kick_inn_text"
-  end
-  if $case = 3
-    echo "trip_mv_ib_hi = $&trip_mv"
-    echo "hold_ok_ib_hi = $&hold_ok"
-    echo "pm1mv_ok_ib_hi = $&pm1mv_ok"
-    echo "idd_on_ua_ib_hi = $idd_on_text"
-  end
-  if $case = 4
-    echo "trip_mv_ib_lo = $&trip_mv"
-    echo "hold_ok_ib_lo = $&hold_ok"
-    echo "pm1mv_ok_ib_lo = $&pm1mv_ok"
-    echo "idd_on_ua_ib_lo = $idd_on_text"
+    echo "kick_out_mv_edge50 = $kick_inp_text"
+    echo "kick_vref_mv_edge50 = $kick_inn_text"
   end
 end
 .endc

@@ -41,6 +41,9 @@ meas tran vtail find v(out) at=35u
 let peak_mv = (vmax - base)*1000
 let peaking_us = (tpk - 10u)/1u
 let tail_mv = (vtail - base)*1000
+* Waveform for doc/plots.py, in this run's own folder
+wrdata pulse_waves.dat v(out)
+
 echo "peak_mv = $&peak_mv"
 echo "peaking_us = $&peaking_us"
 echo "tail_mv = $&tail_mv"

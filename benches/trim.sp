@@ -1,6 +1,6 @@
 baseline trim of the shaper output by the search logic, without the CSA, from a supply ramp
 .param ramp=10u
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 * SUPPLY
 Vsupply vsupply 0 PWL(0 0 {ramp} {vdd})
@@ -65,7 +65,7 @@ meas tran t3 find v(trim3) at=500u
 meas tran t2 find v(trim2) at=500u
 meas tran t1 find v(trim1) at=500u
 meas tran t0 find v(trim0) at=500u
-let half = vdd/2
+let half = supply/2
 let code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half) + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
 let offset_pre_mv = (pre - vref_pre)*1000
 let offset_post_mv = (base - vref_base)*1000

@@ -1,0 +1,108 @@
+trim case placed 0.95 LSB past a code boundary: the search must still end within half an LSB
+.param ramp=10u dshift=0
+.csparam supply={vdd}
+
+* SUPPLY
+Vsupply vsupply 0 PWL(0 0 {ramp} {vdd})
+Rsupply vsupply vdd 0.5
+
+* BENCH SOURCES
+* csa_out held at the CSA's resting level through a source resistance.
+Vcsa csa_source 0 0.66
+Rcsa csa_source csa_out 100k
+Vref_source vref_source 0 0.6
+Rref vref_source vref 5k
+Vclk clk_source 0 PULSE(0 {vdd} 10u 10n 10n 9.99u 20u)
+Rclk clk_source clk 1k
+Vrst rst_source 0 PWL(0 0 20u 0 20.01u {vdd})
+Rrst rst_source rst_n 1k
+Crst rst_n 0 5f
+Cadc out 0 2p
+
+* BLOCKS
+Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref
+* The shaper's servo has its own reference, so a shift moves the untrimmed baseline against the comparator's vref.
+Vservo servo_ref 0 {0.6+dshift}
+Xshp vdd 0 csa_out out servo_ref cmp_en ib_shp shaper
+Xdac vdd 0 out ib_dac trim5 trim4 trim3 trim2 trim1 trim0 done trimdac
+Xcmp vdd 0 out vref clk cmp_en comp ib_cmp comparator
+Cw_out out 0 40f
+* The CSA's bias inputs, as loads on the reference
+Xlp ibp_csa ibp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+Xln ibn_csa ibn_csa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SEARCH LOGIC
+* The first node of each bracket list is the vector's most significant bit.
+abridge_in [clk rst_n comp] [clk_d rst_n_d comp_d] bridge_in
+.model bridge_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1n fall_delay=1n)
+asearch [clk_d rst_n_d comp_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_en_d csa_rst_d done_d] search
+.model search d_cosim(simulation="$ROOT/build/cosim/trim_search_cosim.so" delay=2n)
+abridge_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cmp_en_d csa_rst_d done_d]
++ [trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l cmp_en_l csa_rst_l done_l] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+Rt5 trim5_l trim5 1k
+Rt4 trim4_l trim4 1k
+Rt3 trim3_l trim3 1k
+Rt2 trim2_l trim2 1k
+Rt1 trim1_l trim1 1k
+Rt0 trim0_l trim0 1k
+Rce cmp_en_l cmp_en 1k
+Rcr csa_rst_l csa_rst 1k
+Rdn done_l done 1k
+
+* The StrongARM regenerates in under a nanosecond. Trapezoidal steps ring on it and flip held decisions, so Gear and tight tolerances are used.
+.option method=gear reltol=1e-4 trtol=1
+
+.control
+set num_threads=1
+save v(out) v(vref) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+* FIRST RUN, NO SHIFT
+tran 20n 500u 0 100n uic
+meas tran pre1 find v(out) at=340u
+meas tran vr1 find v(vref) at=340u
+* The LSB is read from the search's first two steps: code 32 until 370 us, then 16 or 48.
+meas tran o1 find v(out) at=365u
+meas tran o2 find v(out) at=385u
+meas tran s5 find v(trim5) at=385u
+let step2 = 32*(s5 gt supply/2) + 16
+let lsb = (o1 - o2)/(step2 - 32)
+let offset1 = pre1 - vr1
+* Shift so that out at code 32 + mstep sits 0.95 LSB above vref, with mstep chosen to keep the shift small.
+let mstep = floor(offset1/lsb - 0.95 + 0.5)
+let servo_step = lsb*(0.95 + mstep) - offset1
+set step_text = "$&servo_step"
+set lsb_text = "$&lsb"
+let expected = 32 + mstep
+set expected_text = "$&expected"
+
+* SECOND RUN, SHIFTED
+alterparam dshift = $step_text
+reset
+tran 20n 500u 0 100n uic
+meas tran pre find v(out) at=340u
+meas tran base find v(out) at=500u
+meas tran vr find v(vref) at=500u
+meas tran t5 find v(trim5) at=500u
+meas tran t4 find v(trim4) at=500u
+meas tran t3 find v(trim3) at=500u
+meas tran t2 find v(trim2) at=500u
+meas tran t1 find v(trim1) at=500u
+meas tran t0 find v(trim0) at=500u
+let half = supply/2
+let case_code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half) + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
+let lsb_mv = $lsb_text*1000
+let shift_mv = $step_text*1000
+let expected_code = $expected_text
+let case_pre_mv = (pre - vr)*1000
+let case_post_mv = (base - vr)*1000
+let case_post_lsb = case_post_mv/lsb_mv
+echo "lsb_mv = $&lsb_mv"
+echo "shift_mv = $&shift_mv"
+echo "case_pre_mv = $&case_pre_mv"
+echo "expected_code = $&expected_code"
+echo "case_code = $&case_code"
+echo "case_post_mv = $&case_post_mv"
+echo "case_post_lsb = $&case_post_lsb"
+.endc
+.end

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and again afterwards by reading the
+plan against the specification. The tables keep each failing case, how it was fixed, and the run that now covers it.
+Results are from the schematic (no layout is drawn yet), from ``signoff run signoff/topqcal.toml`` unless a record
+target of the Makefile is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - R1
+     - A fixed-bias feedback MOS charges the 20 pF input only through its excess current, so the CSA closes its loop
+       after about 2 ms and the first pulse meets a railed output.
+     - blocks function, baseline
+     - Reset switch across C_f, closed while rst_n is low and through wait cycle 3; the leakage loop's gate is preset
+       from a replica during reset.
+     - channel bench from a 10 us supply ramp at three corners, printing csa_settle_us and peak_mv
+     - peak 296, 258, 342 mV; csa_settle_us 450 us at every corner against 320 us (listed). The 4 ms run of the
+       reference and CSA with both ramps is not made yet.
+   * - R2
+     - A replica-biased feedback MOS cannot carry 1 nA at fast_hot and carries too much at slow_cold, because the
+       reference moves and the leakage does not.
+     - blocks function, linearity, peaking
+     - A slow leakage loop sets the gate. Its integrator pair balances at V_DS(M_f) = n U_T ln 10, where M_f's knee
+       limits the excess to about 0.04 nA; a self-cascode holds M_f's own V_DS.
+     - pulse bench (csa_dc_v) and linearity bench at three corners
+     - csa_out rests at 0.664, 0.703, 0.636 V; INL 0.085, 0.069, 0.154 %. The 20-seed run of M_f and its bias is not
+       made yet.
+   * - R3
+     - A StrongARM pair sized for 2 mV of offset kicks out by about 100 mV through R_ls and the ADC load.
+     - blocks baseline
+     - A continuously biased preamp ahead of a small StrongARM, off while cmp_en is low.
+     - ``make record-comparator``: the comparator on the real out network, ramping vref across out, 5 ns and 50 ns
+       clock edges; trim bench with 20 seeds
+     - trip point within 0.003 mV at three corners with 5 ns edges, -0.50 mV at slow_cold with 50 ns edges; kick
+       at most 0.078 mV on out and 0.21 mV on vref; trim bench 0.04 to 3.41 mV over 20 seeds
+   * - R4
+     - A NAND latch after a StrongARM that resets low reads 1 during the whole reset half, so every decision reads 1.
+     - blocks baseline
+     - NOR latch, evaluation on the falling edge and sampling on the rising edge, clock held at reset while cmp_en
+       is low.
+     - comparator block bench (hold through every reset half at both edge rates); channel bench decisions
+     - comp holds through every reset half at both edge rates and three corners, on the block bench and on the
+       real out network; the channel ends within 1.3 mV at three corners
+   * - R5
+     - A permanent half-unit cell shifts every level alike, so the residual reaches a whole LSB.
+     - risks baseline
+     - The half-unit cell switches with the search (see S1 for its direction).
+     - ``make record-trimcase``: a case placed 0.95 LSB past a code boundary
+     - ends at the expected code with +0.40 LSB
+   * - R6
+     - Shaper time constants are res_high_po times MIM, and their spread over the corners equals the whole peaking
+       window.
+     - blocks peaking
+     - C_i is gate oxide, which moves a few percent against the resistor; tau_d/tau_i near 5 puts more of the peaking
+       time on tau_i.
+     - pulse bench at three corners
+     - 2.15, 2.49, 1.80 us; the R-C crossings are not run yet
+   * - R7
+     - The passive shaper loads csa_out, so loop gain is of order 10 and moves with the output level.
+     - risks linearity
+     - Smaller C_d and MOhm resistors, an input cascode and an L=2 output cascode.
+     - ``make record-loopgain``: loop gain at 50 kHz at three output levels
+     - 28.5, 29.1, 24.5 dB at 0.66, 0.96, 1.26 V (tt)
+   * - R8
+     - The MIM of C_f moves +17% and -15%, which puts fast_hot near the 360 mV limit if the typical peak is 300 mV.
+     - risks function
+     - C_f re-centred on the pulse bench.
+     - channel bench at three corners
+     - 296, 258, 342 mV; the crossing is not run yet
+   * - R9
+     - A pole-zero resistor tuned to M_f passes the held step and leaves a 40 mV pedestal for a millisecond.
+     - minor
+     - No pole-zero resistor.
+     - pulse bench tail_mv; ``make record-doublepulse``
+     - tail at 25 us 14.9, 25.8, 2.8 mV against the 3 mV stretch row (missed, tau_d is 6.2 us); second pulse 0.83 of
+       the first when read from the first baseline (records/doublepulse.txt)
+   * - R10
+     - A pulse of twice full scale clips csa_out and blinds the channel for milliseconds.
+     - minor
+     - Over-range recovery and the rate limit go in the datasheet.
+     - 4 ms over-range run at slow_cold
+     - not run yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - S1
+     - With the half-unit cell sinking during the search and off after it, the search stops 0 to 1 LSB above vref and
+       the cell then lifts out by another half LSB, so the residual is 0.5 to 1.5 LSB.
+     - blocks baseline
+     - The half-unit cell is off during the search and turns on when done rises; a code bit of 1 sinks current from
+       out.
+     - channel bench at three corners; ``make record-trimcase``
+     - 1.21, 0.37, 0.62 mV after trim; the 0.95 LSB case ends at +0.40 LSB
+   * - S2
+     - Each bit is decided on one sample of an output that carries CSA noise and particle hits.
+     - blocks baseline
+     - A PMOS shunt across R_d while cmp_en is high holds the differentiator on v_b.
+     - trim and channel benches
+     - in place; no bench yet sends a hit during the search
+   * - S3
+     - Gate-oxide capacitance in C_d leaves inversion during large pulses, because csa_out and v_b move apart.
+     - risks peaking, linearity
+     - C_d is all MIM; only C_i, whose bias is steady, is gate oxide.
+     - pulse and linearity benches
+     - peaking 1.80 to 2.49 us, INL under 0.16 %
+   * - S4
+     - The reset switch does not preset the leakage loop, so a long reset winds the gate down and hits are lost after
+       release.
+     - blocks function after a long reset
+     - While csa_rst is high the integrator's tail is off and vg is held at the replica's level.
+     - ``make record-longreset``: the channel with rst_n held low for 10 ms
+     - 1.20 mV after trim at code 28 and a 296.1 mV peak, the same as with a 20 us reset (tt)

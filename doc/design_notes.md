@@ -1,0 +1,89 @@
+# Design notes
+
+Failures met while building the first cut of the channel, with their cause and the fix. Figures are from
+`signoff sim` runs of the schematic at the corner named; none of them is an extracted figure.
+
+## Kit and simulator
+
+- **pfet_01v8 needs about 1 V of V_SG.** At 1 uA and W=10 it takes 0.87 V (L=0.35), 1.0 V (L=1) and 1.07 V (L=2) at tt, and
+  0.1 to 0.15 V more at slow_cold. A PMOS diode fed from the reference therefore sits 0.9 to 1.1 V below vdd, and a
+  PMOS pair with its gates at 0.6 V has almost no tail headroom at 1.71 V. Fixes: the shaper's servo uses an
+  nfet_01v8_lvt pair; the comparator's preamp is a wide L=1 pfet pair in its own well, whose source sits 0.2 V below
+  vdd at slow_cold; the reference drives its resistor from the mirror instead of from a follower.
+- **Narrow long nfets fail the ss model check.** w=0.42 at l=16 to 20 stops ngspice with "Pclm is not positive" at
+  ss, which voided the whole channel run at slow_cold (it came from the DAC's cascode diode). Fix: every long device is
+  at least w=1, and longer ones are series stacks. nfet_01v8 has no model above l=20.
+- **.noise aborts when its input source has no ac value**, and says "too many iterations without convergence", which
+  reads like a convergence failure. Fix: the enc bench gives the reference source `ac 1`; the figure is output noise.
+- **A MOS capacitor was wired with its gate on vss.** The kit's pin order is d g s b; C_i was 4.6 fF instead of
+  165 fF, and peaking fell to 1.04 us. Fix: gate on the integrator node.
+- **Trapezoidal steps flipped held comparator decisions.** At the rising clock edge the StrongARM output changed from
+  0 to 1 in one 0.4 ns step while nothing at its inputs moved, and the search ended 34 mV low at tt. With Gear and
+  `reltol=1e-4 trtol=1` the same circuit holds. Fix: the channel, trim and comparator decks use Gear.
+- **`vdd` in a control section is the node vector, not the parameter**, once a transient has run. The code and power
+  figures were printed as whole waveforms. Fix: the decks pass the supply as `.csparam supply`.
+- **`shift` and `scale` are ngspice names.** A vector named `shift` could not be read back, and a loop variable named
+  `scale` took the kit's scale option. Both were renamed.
+
+## CSA and its feedback
+
+- **The shaper loaded the CSA to a loop gain of 4 in the band.** With C_d = 4 pF and R_d = 825 kOhm the CSA saw about
+  450 kOhm across 50 kHz to 1 MHz, and 20% of the charge was lost. Fix: C_d = 1 pF and R_d, R_i in the MOhm range;
+  loop gain at 50 kHz is now 25 to 31 dB.
+- **The CSA compressed 15% at full scale.** The PMOS cascode ran out of V_SD near 1.3 V, and R_out fell from 3.9 MOhm
+  to 1.2 MOhm. Fix: an NMOS cascode on the input device (the fold node then sees only the folding source's ro), an
+  L=2 cascode, the fold node raised to vdd - 0.26 V, and tau_d/tau_i near 5, so a 0.6 V step gives 300 mV at out.
+- **A lone feedback MOS gave a 0.2 nA excess during a pulse.** nfet_01v8 at w=1, l=20 carries 16% more at 0.7 V of
+  V_DS than at 0.1 V. Fix: a self-cascode (w=1, l=4 under w=4, l=1 on the same gate); the excess is now 0.037 nA at
+  tt, two microseconds after a full-scale pulse.
+- **The leakage loop's pair coupled 10 fF across C_f.** Its in-side gates sat on `in`, and the shared tail node linked
+  them to fb. Fix: those gates sit on the input replica `in_rep`.
+- **The preset dumped charge into the input.** A replica diode switched onto `in` only during reset carried about
+  10 fC into `in` at release, and csa_out fell 0.16 V below `in`. Fix: the replica runs from its own input replica and
+  never switches; only a short pfet joins its gate node to vg during reset.
+- **The preset was too slow from a cold start.** The replica gate and C_lk charged at 44 nA, and vg had reached 0.75 V
+  of 1.1 V when reset ended, so csa_out railed. Fix: a shorter M_f (its replica then has a third of the gate area) and
+  half of C_lk to vdd, so the supply ramp lifts vg most of the way; vg settles by 50 us.
+- **The replica under-preset by 20 to 40%.** Its w=5 devices had a different narrow-width threshold from M_f's w=1.
+  Fix: 42 units of M_f's own geometry; the preset now lands within -5% and +6% of the final gate drive over the corners.
+- **The bias-filter resistor set the noise: ENC 1830 e- at tt.** 2 MOhm of res_high_po at the folding source's gate,
+  times gm_p1 of 4 mS, is 0.7 nA/rtHz below the filter pole, against 9 pA/rtHz from the input device. Above its pole an
+  RC leaves sqrt(4kT/R)/(2 pi f C). Fix: 10 MOhm with 45 pF of PMOS gate to vdd, shorted during reset so power-up
+  stays fast, and 1 MOhm filters on the two cascode gates and the output sink. ENC is now 647 to 680 e-.
+- **The poly resistors do make noise in these models.** The .noise contributions of a schematic run at tt list each
+  res_high_po body as a thermal source (the bias filter's was the largest above), so the enc figure includes them.
+
+## Shaper
+
+- **The differentiator did not differentiate.** R_d returned its current into v_b, a 4 MOhm and 5 pF node, so v_b
+  followed the pulse and tau_d looked like 30 us. Fix: the servo OTA drives v_b directly; the replica follower senses
+  v_b, C_vb is the servo's dominant pole, and v_b is about 27 kOhm against R_d.
+- **The R_d shunt had to be a PMOS.** d rests near 1.3 V, where an NMOS with its gate at vdd is off at slow_cold.
+
+## Reference, DAC and comparator
+
+- **The textbook Vt reference sat in triode** at 1.71 V, because a PMOS diode plus V_GS does not fit. The mirror now
+  feeds the resistor directly and a long nfet turns the loop back. That loop first oscillated near 60 MHz; a long
+  narrow turn-back device and a 4 pF Miller capacitor give 55 to 66 degrees.
+- **A start-up inverter sensing the resistor node** locked into an oscillation at slow_cold with a 10 us ramp. It now
+  senses the mirror gate and injects into the V_GS node through a PMOS.
+- **StrongARM kickback** moved the 500 kOhm preamp outputs by 0.3 V, which put 0.8 mV on vref. 0.47 pF of MIM on each
+  preamp output brought it to 0.14 mV.
+- **The SR latch starts metastable** from a symmetric operating point and drew 120 uA at fast_hot until the first
+  evaluation; the comparator bench starts it with `.ic`.
+- **DNL read 1.2 LSB** from trapezoidal ringing in the source that held out during the DAC sweep; Gear removed it.
+
+## Open
+
+- csa_settle_us is 450 us at every corner, against the 320 us allowed by the plan. A 2 mV spike of about 50 ns when the
+  R_d shunt opens at the end of the search sets it; without it the approach ends 332 to 370 us after rst_n.
+- A full-scale pulse makes the leakage loop's integrator slew, which speeds the return and leaves an undershoot at out:
+  a second pulse 100 us later rides 37 to 40 mV below the baseline (the double-pulse record). A slower tail after the
+  search was tried: the undershoot fell to 14 mV at tt, but the CSA had returned only 0.2 V by the second pulse and
+  clipped it to 187 mV, so the single-speed loop was kept. The tail at 25 us is 2.8 to 25.8 mV against the 3 mV stretch row, mostly because tau_d is
+  6.2 us.
+- ENC is 666 e- at tt against the 600 e- stretch row.
+- The comparator's trip point spreads with sigma 0.71 mV over 20 samples (3 sigma 2.1 mV against the 2 mV budget); the
+  trim bench still lands every sample within 3.4 mV.
+- The reference's output mirrors use m= on kit devices, so each group shares one mismatch draw and the mismatch run
+  underestimates its ratio errors.
