@@ -23,18 +23,10 @@ Cadc out 0 2p
 * BENCH SOURCES
 Vref_source vref_source 0 0.6
 Rref vref_source vref 5k
-Vlow low 0 0
-Vhigh high 0 {vdd}
-Rclk low clk 1k
-Rt5 high trim5 1k
-Rt4 low trim4 1k
-Rt3 low trim3 1k
-Rt2 low trim2 1k
-Rt1 low trim1 1k
-Rt0 low trim0 1k
-Rce low cmp_en 1k
-Rcr low csa_rst 1k
-Rdn high done 1k
+
+* LOGIC STATE
+* After calibration: mid code, half-unit cell on, comparator off, through the logic's output resistance.
+.include benches/calibrated_logic.spice
 
 .control
 set num_threads=1

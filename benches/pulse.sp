@@ -9,22 +9,13 @@ Ileak in 0 1n
 Isig in 0 PULSE(0 {qe*1.602e-19/20n} 10u 1n 1n 19n 1)
 
 * BENCH SOURCES
-* The logic's state after calibration: mid code, half-unit cell on, comparator off.
 Vref_source vref_source 0 0.6
 Rref vref_source vref 5k
-Vlow low 0 0
-Vhigh high 0 {vdd}
-Rclk low clk 1k
-Rt5 high trim5 1k
-Rt4 low trim4 1k
-Rt3 low trim3 1k
-Rt2 low trim2 1k
-Rt1 low trim1 1k
-Rt0 low trim0 1k
-Rce low cmp_en 1k
-Rcr low csa_rst 1k
-Rdn high done 1k
 Cadc out 0 2p
+
+* LOGIC STATE
+* After calibration: mid code, half-unit cell on, comparator off, through the logic's output resistance.
+.include benches/calibrated_logic.spice
 
 Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
 
