@@ -63,6 +63,7 @@ clean:
 RECORD_CONFIG := records/review.toml
 RECORD_RUN = signoff sim $(RECORD_CONFIG)
 
+.PHONY: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 records: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 
 record-loopgain:

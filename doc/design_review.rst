@@ -26,7 +26,7 @@ First review
      - Reset switch across C_f, closed while rst_n is low and through wait cycle 3; the leakage loop's gate is preset
        from a replica during reset.
      - channel bench from a 10 us supply ramp at three corners, printing csa_settle_us and peak_mv
-     - peak 296, 258, 342 mV; csa_settle_us 450 us at every corner against 320 us (listed). The 4 ms run of the
+     - peak 296, 258, 342 mV; csa_settle_us 332, 369, 450 us against 320 us (listed). The 4 ms run of the
        reference and CSA with both ramps is not made yet.
    * - R2
      - A replica-biased feedback MOS cannot carry 1 nA at fast_hot and carries too much at slow_cold, because the

@@ -3,7 +3,7 @@
 * DIFFERENTIATOR
 XCd csa_out d sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C_d 1 pF, all MIM so it holds its value through large pulses; small, so the CSA's loaded loop gain stays above 8 in the band
 XRd d vb vss sky130_fd_pr__res_high_po_0p35 l=6220 $ R_d 6.2 MOhm, tau_d near 6 us, four to five times tau_i so the CSA swing stays clear of the cascode edge
-XMsh vb cmp_en_b d vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunts R_d while the comparator runs; PMOS because d rests near 1.3 V
+XMsh vb cmp_en_b d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shunts R_d while the comparator runs; PMOS because d rests near 1.3 V; minimum, so its charge at opening moves csa_out under 1 mV
 XMshp cmp_en_b cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shunt driver
 XMshn cmp_en_b cmp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -25,7 +25,7 @@ XMo1 o1 vref ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMo2 vb outrep ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMo3 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 XMo4 vb o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMot ot ib vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ servo tail 3 uA, so v_b sinks the differentiator's current, 1/gm near 27 kOhm against R_d's 825 kOhm
+XMot ot ib vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ servo tail 3 uA, so v_b sinks the differentiator's current, 1/gm near 27 kOhm against R_d's 6.2 MOhm
 XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ C_vb 5 pF, dominant pole of the servo and low impedance for d above its band
 
 * BIAS

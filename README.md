@@ -52,7 +52,7 @@ All figures are from the schematic; no block is drawn yet. Typical is tt, 1.80 V
 | Reference start-up, 10 us and 1 ms ramps (ratio) | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
 | Supply power after calibration, from a transient (mW) | at most 1.2 at tt | 0.767 | | | met |
 | Distance from baseline 25 us after full scale (mV) | stretch, at most 3 | 14.9 | 25.8 | 2.8 | stretch missed |
-| CSA within 1 mV of its final value after rst_n (us) | plan: at most 320 | 450 | 450 | 450 | pending |
+| CSA within 1 mV of its final value after rst_n (us) | plan: at most 320 | 332 | 369 | 450 | pending |
 | Model, logic bench, reset test, flow | see the specification | | | | pending, not built |
 
 The search logic's bench, reset test and flow, the real-number model, the drawn CSA core and the datasheet are not

@@ -75,8 +75,9 @@ Failures met while building the first cut of the channel, with their cause and t
 
 ## Open
 
-- csa_settle_us is 450 us at every corner, against the 320 us allowed by the plan. A 2 mV spike of about 50 ns when the
-  R_d shunt opens at the end of the search sets it; without it the approach ends 332 to 370 us after rst_n.
+- csa_settle_us is 332, 369 and 450 us at tt, slow_cold and fast_hot, against the 320 us allowed by the plan. A spike of
+  about 50 ns when the R_d shunt opens at the end of the search first set it at every corner (1.8 mV at tt); a minimum
+  shunt switch brought it under 1 mV except at fast_hot. Elsewhere the slow approach of the leakage loop sets it.
 - A full-scale pulse makes the leakage loop's integrator slew, which speeds the return and leaves an undershoot at out:
   a second pulse 100 us later rides 37 to 40 mV below the baseline (the double-pulse record). A slower tail after the
   search was tried: the undershoot fell to 14 mV at tt, but the CSA had returned only 0.2 V by the second pulse and
