@@ -35,7 +35,7 @@ First review
      - A slow leakage loop sets the gate. Its integrator pair balances at V_DS(M_f) = n U_T ln 10, where M_f's knee
        limits the excess to about 0.04 nA; a self-cascode holds M_f's own V_DS.
      - pulse bench (csa_dc_v) and linearity bench at three corners
-     - csa_out rests at 0.664, 0.703, 0.636 V; INL 0.085, 0.069, 0.154 %. The 20-seed run of M_f and its bias is not
+     - csa_out rests at 0.664, 0.703, 0.636 V; INL 0.085, 0.068, 0.150 %. The 20-seed run of M_f and its bias is not
        made yet.
    * - R3
      - A StrongARM pair sized for 2 mV of offset kicks out by about 100 mV through R_ls and the ADC load.
@@ -44,7 +44,7 @@ First review
      - ``make record-comparator``: the comparator on the real out network, ramping vref across out, 5 ns and 50 ns
        clock edges; trim bench with 20 seeds
      - trip point within 0.003 mV at three corners with 5 ns edges, -0.50 mV at slow_cold with 50 ns edges; kick
-       at most 0.078 mV on out and 0.21 mV on vref; trim bench 0.04 to 3.41 mV over 20 seeds
+       at most 0.078 mV on out and 0.21 mV on vref; trim bench 0.03 to 3.40 mV over 20 seeds
    * - R4
      - A NAND latch after a StrongARM that resets low reads 1 during the whole reset half, so every decision reads 1.
      - blocks baseline
@@ -84,7 +84,7 @@ First review
      - minor
      - No pole-zero resistor.
      - pulse bench tail_mv; ``make record-doublepulse``
-     - tail at 25 us 14.9, 25.8, 2.8 mV against the 3 mV stretch row (missed, tau_d is 6.2 us); second pulse 0.83 of
+     - tail at 25 us 14.8, 25.8, 2.8 mV against the 3 mV stretch row (missed, tau_d is 6.2 us); second pulse 0.83 of
        the first when read from the first baseline (records/doublepulse.txt)
    * - R10
      - A pulse of twice full scale clips csa_out and blinds the channel for milliseconds.
@@ -113,7 +113,7 @@ Second review
      - The half-unit cell is off during the search and turns on when done rises; a code bit of 1 sinks current from
        out.
      - channel bench at three corners; ``make record-trimcase``
-     - 1.21, 0.37, 0.62 mV after trim; the 0.95 LSB case ends at +0.40 LSB
+     - 1.22, 0.36, 0.62 mV after trim; the 0.95 LSB case ends at +0.40 LSB
    * - S2
      - Each bit is decided on one sample of an output that carries CSA noise and particle hits.
      - blocks baseline
@@ -132,4 +132,4 @@ Second review
      - blocks function after a long reset
      - While csa_rst is high the integrator's tail is off and vg is held at the replica's level.
      - ``make record-longreset``: the channel with rst_n held low for 10 ms
-     - 1.20 mV after trim at code 28 and a 296.1 mV peak, the same as with a 20 us reset (tt)
+     - 1.21 mV after trim at code 28 and a 296.1 mV peak, the same as with a 20 us reset (tt)

@@ -40,18 +40,18 @@ All figures are from the schematic; no block is drawn yet. Typical is tt, 1.80 V
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Peak for 150,000 e-, whole channel after trim (mV) | 285 to 315 at tt, 240 to 360 | 296.1 | 257.6 | 341.6 | met |
-| INL, 3,000 to 150,000 e- (% of 300 mV) | at most 1 | 0.085 | 0.069 | 0.154 | met |
+| Peak for 150,000 e-, whole channel after trim (mV) | 285 to 315 at tt, 240 to 360 | 296.1 | 257.6 | 341.7 | met |
+| INL, 3,000 to 150,000 e- (% of 300 mV) | at most 1 | 0.085 | 0.068 | 0.150 | met |
 | Peaking time (us) | 1.6 to 2.6 | 2.15 | 2.49 | 1.80 | met |
 | ENC, 20 pF and 1 nA, estimate from .noise (e- rms) | at most 1000 (stretch 600 at tt) | 666 | 647 | 680 | met; stretch missed |
-| Baseline error 24 cycles after reset, whole channel (mV) | at most 6 | 1.21 | 0.37 | 0.62 | met |
-| Baseline error, 20 mismatch seeds at tt, trim bench (mV) | at most 6 | 0.04 to 3.41 | | | met |
+| Baseline error 24 cycles after reset, whole channel (mV) | at most 6 | 1.22 | 0.36 | 0.62 | met |
+| Baseline error, 20 mismatch seeds at tt, trim bench (mV) | at most 6 | 0.03 to 3.40 | | | met |
 | Offset before trim, mid code (mV) | quoted | -15.8 | -27.5 | -5.0 | quoted |
-| Offset after trim (mV) | quoted | -1.21 | +0.37 | +0.62 | quoted |
+| Offset after trim (mV) | quoted | -1.22 | +0.36 | +0.62 | quoted |
 | CSA loop phase margin with 20 pF (deg) | at least 55 | 84.2 | 82.8 | 86.6 | met |
 | Reference start-up, 10 us and 1 ms ramps (ratio) | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
 | Supply power after calibration, from a transient (mW) | at most 1.2 at tt | 0.767 | | | met |
-| Distance from baseline 25 us after full scale (mV) | stretch, at most 3 | 14.9 | 25.8 | 2.8 | stretch missed |
+| Distance from baseline 25 us after full scale (mV) | stretch, at most 3 | 14.8 | 25.8 | 2.8 | stretch missed |
 | CSA within 1 mV of its final value after rst_n (us) | plan: at most 320 | 332 | 369 | 450 | pending |
 | Model, logic bench, reset test, flow | see the specification | | | | pending, not built |
 
@@ -66,7 +66,7 @@ Review records (schematic, from the make target named; the text of each run is i
 | Loop gain at 50 kHz at three csa_out levels | tt, slow_cold, fast_hot | 24.5 to 30.8 dB, phase margin 82.8 to 86.6 deg | `make record-loopgain` |
 | Two full-scale pulses 100 us apart | tt, slow_cold, fast_hot | second pulse starts 37 to 40 mV below the baseline; its height from its own start is 0.95 to 0.97 of a single pulse | `make record-doublepulse` |
 | Trim case placed 0.95 LSB past a code boundary | tt | expected code, +0.40 LSB after trim (LSB 4.2 mV) | `make record-trimcase` |
-| Channel with rst_n low for 10 ms | tt | 1.20 mV after trim, 296.1 mV peak, as with a 20 us reset | `make record-longreset` |
+| Channel with rst_n low for 10 ms | tt | 1.21 mV after trim at code 28, 296.1 mV peak, as with a 20 us reset; CSA within 1 mV 330 us after rst_n | `make record-longreset` |
 | DAC sweep of all 64 codes, without mismatch | tt, slow_cold, fast_hot | LSB 175.0 to 176.3 nA, monotonic, DNL and INL below 1e-6 LSB, half cell 0.47 to 0.48 LSB, output resistance 149 to 191 MOhm at full code | `make record-trimdac` |
 
 ![Channel at tt](doc/channel_tt.png)
@@ -105,7 +105,7 @@ The project needs these tools on PATH: ngspice 45 with XSPICE and vlnggen, Veril
 reports SIGNOFF PASS, OPEN or FAIL. Only SIGNOFF PASS is signed off; OPEN means that everything failing is on
 signoff/pending. The kit is SKY130 (sky130A) under $PDK_ROOT.
 
-CI (`.ci/run`) installs make and g++ if they are missing, builds from source and runs `make test`. On this 8-core machine a clean clone took 175 s from start to the pending list, against the 30 minutes CI aims at.
+CI (`.ci/run`) installs make and g++ if they are missing, builds from source and runs `make test`. On this 8-core machine three clean-clone runs took 165 to 192 s from start to the pending list, against the 30 minutes CI aims at.
 
 ## Layout of the repository
 
