@@ -2,38 +2,9 @@ trim case placed 0.95 LSB past a code boundary: the search must still end within
 .param ramp=10u dshift=0
 .csparam supply={vdd}
 
-* SUPPLY
-Vsupply vsupply 0 PWL(0 0 {ramp} {vdd})
-Rsupply vsupply vdd 0.5
-
-* BENCH SOURCES
-* csa_out held at the CSA's resting level through a source resistance.
-Vcsa csa_source 0 0.66
-Rcsa csa_source csa_out 100k
-Vref_source vref_source 0 0.6
-Rref vref_source vref 5k
-Vclk clk_source 0 PULSE(0 {vdd} 10u 10n 10n 9.99u 20u)
-Rclk clk_source clk 1k
-Vrst rst_source 0 PWL(0 0 20u 0 20.01u {vdd})
-Rrst rst_source rst_n 1k
-Crst rst_n 0 5f
-Cadc out 0 2p
-
-* BLOCKS
-Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref
-* The shaper's servo has its own reference, so a shift moves the untrimmed baseline against the comparator's vref.
-Vservo servo_ref 0 {0.6+dshift}
-Xshp vdd 0 csa_out out servo_ref cmp_en ib_shp shaper
-Xdac vdd 0 out ib_dac trim5 trim4 trim3 trim2 trim1 trim0 done trimdac
-Xcmp vdd 0 out vref clk cmp_en comp ib_cmp comparator
-Cw_out out 0 40f
-* The CSA's bias inputs, as loads on the reference
-Xlp ibp_csa ibp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-Xln ibn_csa ibn_csa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* SEARCH LOGIC
-* trim_search through d_cosim, with its bridges and output resistances
-.include benches/search_logic.spice
+* CIRCUIT
+* The trim bench's circuit, with the servo reference shifted by dshift
+.include benches/trim_circuit.spice
 
 * The StrongARM regenerates in under a nanosecond. Trapezoidal steps ring on it and flip held decisions, so Gear and tight tolerances are used.
 .option method=gear reltol=1e-4 trtol=1
