@@ -1,21 +1,21 @@
 .subckt csa vdd vss in csa_out fb csa_rst ibp ibn
 
 * INPUT DEVICE
-XMin1 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 1.5 mm at 350 uA in moderate inversion, gm near 7 mS; gate area sized near a third of the 20 pF detector for flicker noise
-XMin2 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin3 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin4 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin5 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin6 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin7 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin8 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin9 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin10 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin11 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin12 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin13 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin14 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMin15 nd in vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin1 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 1.5 mm at 360 uA in moderate inversion, gm near 8.5 mS; gate area near a third of the 20 pF detector for flicker noise; lvt puts in near 0.48 V, so the whole output swing sits 0.15 V lower, clear of the cascode at 1.71 V
+XMin2 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin3 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin4 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin5 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin6 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin7 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin8 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin9 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin10 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin11 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin12 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin13 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin14 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMin15 nd in vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * INPUT CASCODE
 XMc1 fold vbn2 nd vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=15.95 as=15.95 pd=120.58 ps=120.58 $ cascode on the input drain, so the fold node sees only the folding source's ro
@@ -25,7 +25,7 @@ XMc4 fold vbn2 nd vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=15.95 as=15.9
 XMc5 fold vbn2 nd vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=15.95 as=15.95 pd=120.58 ps=120.58
 
 * FOLDING SOURCE
-XMp1_1 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7 $ 365 uA with V_ov near 0.2 V, so the fold node keeps 0.3 V of headroom at 1.71 V
+XMp1_1 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7 $ 48 units share 375 uA near weak inversion, V_dsat about 0.09 V, so the fold node can sit 0.17 V below vdd
 XMp1_2 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
 XMp1_3 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
 XMp1_4 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
@@ -49,18 +49,42 @@ XMp1_21 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83
 XMp1_22 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
 XMp1_23 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
 XMp1_24 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_25 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_26 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_27 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_28 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_29 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_30 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_31 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_32 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_33 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_34 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_35 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_36 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_37 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_38 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_39 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_40 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_41 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_42 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_43 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_44 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_45 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_46 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_47 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
+XMp1_48 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
 
 * OUTPUT BRANCH
 XMp2 csa_out vbp2 fold vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=10.15 as=10.15 pd=80 ps=80 $ cascode at 15 uA in weak inversion, L=2 keeps gm*ro up at 0.25 V of V_SD near the top of the swing
-XMn2 csa_out vbn2 nx vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NMOS cascode of the output sink
+XMn2 csa_out vbn2 nx vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NMOS cascode of the output sink, wide for a low V_GS, so the sink below keeps 0.1 V of margin with csa_out resting at 0.52 V
 XMn1_1 nx vbn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA sink, three units of the bias diode
 XMn1_2 nx vbn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMn1_3 nx vbn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BIAS
-XMp0 ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ diode of the folding source, 10 uA from the reference; the 24 devices of w=45 carry about 360 uA at the fold node's V_SD
+XMp0 ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ diode of the folding source, 10 uA from the reference; the 48 devices of w=45 carry about 375 uA at the fold node's V_SD
 XMn0 ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the output sink, 5 uA from the reference
-XRbf ibp vbp1f vss sky130_fd_pr__res_high_po_0p35 l=10030 $ 10 MOhm, the folding source's gate must stay under 2 nV/rtHz in the band, because gm_p1 is 4 mS
+XRbf ibp vbp1f vdd sky130_fd_pr__res_high_po_0p35 l=10030 $ 10 MOhm, the folding source's gate must stay under 2 nV/rtHz in the band; drawn over an n-well on vdd, because its 0.19 pF to the substrate made vbp1f lag a supply step and moved the input 2.4 mV/V
 XMbfsw ibp csa_rst vbp1f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shorts the filter during reset, so the 0.6 ms time constant does not slow power-up
 XCbf1 vdd vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 45 pF of PMOS gate to vdd, denser than MIM
 XCbf2 vdd vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -82,10 +106,10 @@ XCbf17 vdd vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.5
 XCbf18 vdd vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCbf19 vdd vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCbf20 vdd vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMp3 vbn2r ibp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ copy of the diode current for the cascode gate
-XMn3 vbn2r vbn2r vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low W/L diode, V_GS above the cascode's by a V_dsat
+XMp3 vbn2r ibp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ copy of the diode current for the cascode gate
+XMn3 vbn2r vbn2r vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low W/L diode, vbn2 near 0.96 V, which balances the output sink's two V_DS against the input device's
 XMn4 vbp2r ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA copy for the PMOS cascode gate
-XMp4 vbp2r vbp2r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ low W/L diode, sets the fold node near vdd - 0.26 V
+XMp4 vbp2r vbp2r vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low W/L diode, sets the fold node near vdd - 0.17 V
 
 * BIAS FILTERS
 XRfn vbn2r vbn2 vss sky130_fd_pr__res_high_po_0p35 l=1003 $ 1 MOhm cascode-gate filters, their diodes' noise reached the input through the cascodes' gds
@@ -94,15 +118,16 @@ XCfn2 vss vbn2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 XRfs ibn vbn1 vss sky130_fd_pr__res_high_po_0p35 l=1003 $ 1 MOhm, filters the output sink's gate, whose diode noise reaches csa_out directly
 XCfs1 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3 pF of gate
 XCfs2 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRfp vbp2r vbp2 vss sky130_fd_pr__res_high_po_0p35 l=1003 $ 1 MOhm, as XRfn
+XRfp vbp2r vbp2 vdd sky130_fd_pr__res_high_po_0p35 l=1003 $ 1 MOhm, as XRfn; over an n-well on vdd, as XRbf
 XCfp1 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3 pF of gate to vdd
 XCfp2 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * FEEDBACK
-XCf fb in sky130_fd_pr__cap_mim_m3_1 w=4.22 l=4.22 $ C_f about 36 fF, centres the typical peak near 294 mV
+XCf fb in sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14 $ C_f about 35 fF with its wiring, centres the typical peak near 296 mV
 XMf mf1 vg in vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M_f, saturated at the 1 nA leakage in weak inversion; short, so its replica charges its gate fast
 XMfc fb vg mf1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ self-cascode on the same gate holds M_f's V_DS near 3 U_T, so its current rises about 2% over the full swing where a lone L=20 device rose 16%; narrow, to keep its overlap coupling from fb onto vg small
-XMrst fb csa_rst in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset switch, minimum size for the least injection
+XMrst fb csa_rst rst_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset switch, minimum size for the least injection
+XRrst rst_mid in vss sky130_fd_pr__res_high_po_0p35 l=5015 $ 5 MOhm puts the zero of the reset path, 1/(2 pi R C_f), near 0.9 MHz, below the 3.5 to 5 MHz crossover, so the CSA in reset keeps its measuring-mode margin; C_f still discharges with R C_f near 0.2 us
 
 * LEAKAGE LOOP
 XMs1 ns1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 150 nA for the nA chain; w=1 because narrower long devices fail the ss model check
@@ -127,14 +152,14 @@ XMkb9 vg in_rep kt vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1
 XMkb10 vg in_rep kt vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMkpa ka ka vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror diode
 XMkpb vg ka vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ mirror output onto the integrator
-XClk vg vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 5 pF integrator in two halves, also divides the edge coupling from fb
-XClkd vdd vg sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ this half goes to vdd, so the supply ramp lifts vg most of the way and the replica only trims it
+XRlz vg lkz vss sky130_fd_pr__res_high_po_0p35 l=4012 $ 4 MOhm in series with the integrator puts a zero near 4 kHz, which damps the loop to 3 to 8% overshoot; the tail's 0.5 nA across it moves vg by only 2 mV during a pulse
+XClk lkz in_rep sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 10 pF integrator in two halves, also divides the edge coupling from fb
+XClkd lkz in_rep sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ both halves sit on the input replica, so M_f's gate follows its own source level and not the supply
 
 * PRESET
-XMpr in_rep ibp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2.4 uA, the input device's current density in its replica
-XMinr in_rep in_rep vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input replica at 1/150, gives the source level of M_f without touching in
+XMpr in_rep ibp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2.4 uA
+XMinr in_rep in_rep vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ input replica, gives the source level of M_f without touching in; 11% above the input's current density, because as a diode it sits at a higher V_DS and read 6 mV low at w=10
 XMps2 vgr ns1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica current near 45 nA, one unit of the diode
-XMfrsw vgr rst_b vg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ presets vg in reset; short L keeps |V_th| near 0.6 V at the 1.1 V level
 XMfr1 frm vgr in_rep vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of M_f, 42 units of its own geometry so narrow-width shifts match; 44 nA presets the gate for 1.05 nA
 XMfr2 frm vgr in_rep vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfr3 frm vgr in_rep vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -187,6 +212,16 @@ XMfrc7 vgr vgr frm vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58
 XMfrc8 vgr vgr frm vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMfrc9 vgr vgr frm vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMfrc10 vgr vgr frm vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* PRESET BUFFER
+* The replica's 45 nA would take over 100 us to charge the 10 pF integrator, so a unity-gain buffer, on only
+* in reset, copies vgr onto the integrator and so onto vg.
+XMpra pr_m vgr pr_tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, 8 um2 for about 2 mV sigma
+XMprb lkz lkz pr_tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, feedback side on the integrator plate, which vg meets through XRlz at no current while the integrator's tail is off
+XMprl1 pr_m pr_m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+XMprl2 lkz pr_m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, output on the integrator plate
+XMprt pr_tail ibn pr_sw vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA tail, one unit of the sink diode; 0.5 V/us on 10 pF
+XMprsw pr_sw csa_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tail switch, long so its leakage into vg stays far under the 0.5 nA integrator tail
+XMprpu pr_m csa_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the mirror off outside reset
 XMrbp rst_b csa_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset inverter
 XMrbn rst_b csa_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

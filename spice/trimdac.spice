@@ -29,11 +29,39 @@ XMp2 on off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 p
 
 * BIAS
 * ib (5 uA) into 28 unit sinks sets the unit current to I_ib/28.
-XMdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 28 unit sinks, unit = I_ib/28
+XMdiode_1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink geometry, one of 28, unit = I_ib/28
+XMdiode_2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_3 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_4 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_5 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_6 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_7 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_8 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_9 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_10 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_11 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_12 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_13 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_14 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_15 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_16 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_17 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_18 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_19 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_20 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_21 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_22 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_23 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_24 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_25 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_26 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_27 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
+XMdiode_28 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMdiode_1
 
 * CASCODE BIAS
 * Two unit sinks feed a pfet mirror into a long diode that sits one sink Vds (about 0.33 V) above the cascode's Vgs.
-XMreplica pmirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.36 uA
+XMreplica_1 pmirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink geometry, one of two, 0.36 uA together
+XMreplica_2 pmirror ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMreplica_1
 XMpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, keeps XMreplica in saturation at 1.71 V
 XMpsource casc pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with XMpdiode
 XMcasc_diode casc casc casc_mid vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series for Vgs near 0.95 V; w=0.42 at l=20 fails the ss model check
