@@ -6,13 +6,13 @@ all: cosim
 
 # TESTS
 # Every configuration in signoff/ is run whole. The pending list is printed after the verdicts.
-test: cosim
+test: cosim layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-channel: cosim
+channel: cosim layout
 	signoff sim signoff/topqcal.toml channel --corner tt
 
 # PLOTS
@@ -64,7 +64,11 @@ RECORD_CONFIG := records/review.toml
 RECORD_RUN = signoff sim $(RECORD_CONFIG)
 
 .PHONY: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
+.PHONY: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
+.PHONY: record-vtref-loop record-comparator-block record-comparator-offset
 records: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
+records: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
+records: record-vtref-loop record-comparator-block record-comparator-offset
 
 record-loopgain:
 	$(RECORD_RUN) loop --corner tt --at shift=0,0.3,0.6 | tee records/loopgain.txt
@@ -88,3 +92,63 @@ record-trimcase: cosim
 
 record-longreset: cosim
 	$(RECORD_RUN) longreset --corner tt --at trst=10m | tee records/longreset.txt
+
+# Each block's shortest bench at the crossings of process, supply, temperature and the R and C corners, and at
+# the locked corners, so that every block, corner and figure stands in one record, misses too.
+CROSSING_CORNERS := ss_cold,ff_hot_lowv,ff_hot_lowv_lowrc,ss_hot_highrc,tt_highrc,tt_lowrc,tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc
+record-crossings: cosim
+	signoff sim records/crossings.toml startup loop loop_reset pulse linearity enc comparator_block channel \
+	  --corner $(CROSSING_CORNERS) -j 6 --out build/signoff/crossings | tee records/crossings.txt
+
+# Supply steps after calibration, 1 us edges: 10 mV and to either end of the range at typical, and across the
+# whole range from the two extreme corners.
+record-supplystep: cosim
+	{ $(RECORD_RUN) supplystep --corner tt --at vend=1.71,1.79,1.81,1.89 -j 4 --out build/signoff/review.supplystep.tt; \
+	  $(RECORD_RUN) supplystep --corner slow_cold --at vend=1.8,1.89 -j 2 --out build/signoff/review.supplystep.slow_cold; \
+	  $(RECORD_RUN) supplystep --corner fast_hot --at vend=1.71,1.8 -j 2 --out build/signoff/review.supplystep.fast_hot; } \
+	  | tee records/supplystep.txt
+
+record-leakstep:
+	$(RECORD_RUN) leakstep --corner tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc --at dleak=20p,-20p -j 6 \
+	  --out build/signoff/review.leakstep | tee records/leakstep.txt
+
+# The reference and the CSA over 4 ms from a 10 us and a 1 ms supply ramp, rst_n released 10 us after each.
+record-powerup: cosim
+	{ $(RECORD_RUN) powerup --corner tt,slow_cold,fast_hot --at ramp=10u --at trst=20u -j 3 --out build/signoff/review.powerup.fast; \
+	  $(RECORD_RUN) powerup --corner tt,slow_cold,fast_hot --at ramp=1m --at trst=1.01m -j 3 --out build/signoff/review.powerup.slow; } \
+	  | tee records/powerup.txt
+
+record-mfseeds:
+	$(RECORD_RUN) pulse --corner tt --samples 20 -j 6 --out build/signoff/review.mfseeds | tee records/mfseeds.txt
+
+# Twice full scale at slow_cold with a 15,000 electron probe 2 ms later, and full scale at typical for the rate limit.
+record-overrange:
+	{ $(RECORD_RUN) overrange --corner slow_cold --at qe=300000 --at tprobe=2m --out build/signoff/review.overrange.slow_cold; \
+	  $(RECORD_RUN) overrange --corner tt,slow_cold,fast_hot --at qe=150000 --at tprobe=0.3m -j 3 --out build/signoff/review.overrange.fullscale; } \
+	  | tee records/overrange.txt
+
+BLOCK_RUN = signoff sim records/blocks.toml
+
+record-vtref-loop:
+	$(BLOCK_RUN) vtref_loop --corner tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc -j 5 \
+	  --out build/signoff/blocks.vtref_loop | tee records/vtref_loop.txt
+
+record-comparator-block:
+	$(BLOCK_RUN) comparator_block --corner tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc -j 5 \
+	  --out build/signoff/blocks.comparator_block | tee records/comparator_block.txt
+
+record-comparator-offset:
+	$(BLOCK_RUN) comparator_offset --corner tt -j 4 --out build/signoff/blocks.comparator_offset | tee records/comparator_offset.txt
+
+# LAYOUT
+# Magic draws the CSA core from layout/csa.tcl with the kit's device generators. The GDS is built, never committed.
+LAYOUT_DIR := build/layout
+CLEAN_DIRS += $(LAYOUT_DIR)
+
+.PHONY: layout
+layout:
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/csa.gds
+	CSA_LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/csa.tcl > $(LAYOUT_DIR)/magic.log 2>&1 </dev/null
+	@grep -q '^wrote $(LAYOUT_DIR)/csa.gds$$' $(LAYOUT_DIR)/magic.log || { grep -i error $(LAYOUT_DIR)/magic.log; exit 1; }

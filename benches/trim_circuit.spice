@@ -4,7 +4,7 @@ Rsupply vsupply vdd 0.5
 
 * BENCH SOURCES
 * csa_out held at the CSA's resting level through a source resistance.
-Vcsa csa_source 0 0.66
+Vcsa csa_source 0 0.56
 Rcsa csa_source csa_out 100k
 Vref_source vref_source 0 0.6
 Rref vref_source vref 5k
@@ -25,7 +25,7 @@ Xdac vdd 0 out ib_dac trim5 trim4 trim3 trim2 trim1 trim0 done trimdac
 Xcmp vdd 0 out vref clk cmp_en comp ib_cmp comparator
 Cw_out out 0 40f
 * The CSA's bias inputs, as loads on the reference
-Xlp ibp_csa ibp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+Xlp ibp_csa ibp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 Xln ibn_csa ibn_csa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SEARCH LOGIC

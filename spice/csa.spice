@@ -224,10 +224,4 @@ XMprsw pr_sw csa_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.12
 XMprpu pr_m csa_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the mirror off outside reset
 XMrbp rst_b csa_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset inverter
 XMrbn rst_b csa_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* WIRING ESTIMATES
-Cw_in in vss 150f $ estimate, input net across the input array
-Cw_fold fold vss 100f $ estimate
-Cw_nd nd vss 100f $ estimate
-Cw_fb fb vss 10f $ estimate
 .ends csa

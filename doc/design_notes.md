@@ -73,6 +73,47 @@ Failures met while building the first cut of the channel, with their cause and t
   evaluation; the comparator bench starts it with `.ic`.
 - **DNL read 1.2 LSB** from trapezoidal ringing in the source that held out during the DAC sweep; Gear removed it.
 
+## Corner crossings and the repairs after them
+
+These notes come from `signoff sim` runs of the schematic at the corner named, on the circuit as repaired.
+
+- **The top of the CSA swing ran out at 1.71 V with C_f low** (ss, -20 C and ff, 60 C, both with R and C low).
+  The fold node sat 0.27 V below vdd and a full-scale step took csa_out to 1.36 V, which left the output cascode
+  0.08 to 0.12 V of V_SD, and INL was 4.46% and 2.41%. A wider folding source (48 units near weak inversion) and
+  a smaller XMp4 raised the fold node to vdd - 0.17 V, which gained 0.09 V and took INL to 2.1% and 1.0%. Wider
+  output cascodes lowered the fold node again and gained nothing. The lvt input device then moved in from 0.58 V
+  to 0.48 V and the whole swing down with it, which left the output cascode 0.23 V at the top and gave INL 0.53%
+  and 0.33%. ENC fell at the same time (585 e- at tt against 666 e-).
+- **The lvt input put the output sink's cascode in triode.** csa_out now rests at 0.52 V at fast_hot, and with
+  vbn2 at 1.17 V XMn2 had 0.22 V of V_DS against a V_dsat of 0.26 V. Loop gain at 50 kHz fell to 14.9 dB. A
+  wider diode XMn3 brought vbn2 to 0.96 V and a wide XMn2 keeps its V_GS low, so both sink devices keep about
+  0.1 V of margin and the loop gain is back at 22.9 to 25.9 dB.
+- **The CSA in reset had 30 to 39 degrees.** The reset switch closes the loop at unity feedback through its few
+  kOhm into the 20 pF detector, a pole near 2 MHz, under a 22 MHz crossover. A 5 MOhm res_high_po in series puts
+  the zero of the reset path, 1/(2 pi R C_f), near 0.9 MHz, so above it the loop sees the same C_f divider as in
+  measuring mode. Margin in reset is now 72 to 76 degrees and C_f still discharges with R C_f, about 0.2 us.
+  The price is that the detector charges through 5 MOhm at power-up, about 60 us at tt, which the wait covers.
+- **Half of the leakage integrator sat on vdd.** Moving it to the input replica removed the supply path, but the
+  replica's 45 nA then needed over 100 us to charge 10 pF, so the channel railed after reset. A small buffer, on
+  only in reset, now copies the replica's gate level onto the integrator. It first drove vg itself: once a series
+  resistor was added to the integrator (below), its plate lagged vg by 40 us and fell 17 mV short, and csa_out
+  railed at slow_cold. The buffer now drives the integrator plate, and vg follows it through the resistor at no
+  current.
+- **The leakage loop rang.** A 2% leakage step gave 29% overshoot on M_f's gate at tt, about 40 degrees. 4 MOhm
+  in series with the integrator (XRlz) adds a zero near 4 kHz, and the overshoot is now 3 to 8%. The pair's tail
+  across it moves vg by only 2 mV during a pulse, and INL stayed under 0.06% at tt.
+- **The input replica read 6 mV below the input** once both were lvt. As a diode it sits at a higher V_DS than the
+  input device, so at equal current density its V_GS is lower. XMinr runs 11% above the input's density.
+- **A supply step moved the CSA input.** With the integrator off vdd, a 10 mV step in 1 us still moved out by
+  7.6 mV. The CSA's input moved 2.4 mV per volt of supply above 1 kHz, which C_det/C_f of about 600 turns into
+  1.3 V/V at csa_out. The cause was the 10 MOhm bias filter's own capacitance, 0.19 pF to the substrate at the
+  folding source's gate against 45 pF to vdd, so the gate lagged the supply. With XRbf and XRfp over an n-well on
+  vdd the input moves 0.25 mV/V and a 10 mV step moves out by under 3.5 mV, baseline error included.
+- **The preset is a few mV off the final gate level**, in a direction that changes with corner (+6 mV at tt,
+  +11 mV at fast_hot). The loop's slew (0.5 nA on 10 pF) then sets csa_settle_us, 330 to 490 us after rst_n
+  against the 320 us wait. The baseline does not depend on it: during the search the R_d shunt holds d on v_b, so
+  out does not see csa_out, and the trim bench, which has no CSA, lands the same code as the channel.
+
 ## Open
 
 - csa_settle_us is 332, 369 and 450 us at tt, slow_cold and fast_hot, against the 320 us allowed by the plan. A spike of
