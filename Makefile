@@ -70,59 +70,59 @@ records: record-loopgain record-doublepulse record-comparator record-trimdac rec
 records: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
 records: record-vtref-loop record-comparator-block record-comparator-offset
 
-record-loopgain:
+record-loopgain: layout
 	$(RECORD_RUN) loop --corner tt --at shift=0,0.3,0.6 | tee records/loopgain.txt
 	$(RECORD_RUN) loop --corner slow_cold --at shift=0,0.3,0.5 | tee -a records/loopgain.txt
 	$(RECORD_RUN) loop --corner fast_hot --at shift=0,0.3,0.6 | tee -a records/loopgain.txt
 
-record-doublepulse:
+record-doublepulse: layout
 	for corner in tt slow_cold fast_hot; do $(RECORD_RUN) doublepulse --corner $$corner; done | tee records/doublepulse.txt
 
-record-comparator:
+record-comparator: layout
 	for corner in tt slow_cold fast_hot; do \
 	  $(RECORD_RUN) comparator --corner $$corner --out build/signoff/review.comparator.$$corner > build/comparator.$$corner.log 2>&1 & \
 	done; wait
 	cat build/comparator.tt.log build/comparator.slow_cold.log build/comparator.fast_hot.log | tee records/comparator.txt
 
-record-trimdac:
+record-trimdac: layout
 	for corner in tt slow_cold fast_hot; do $(RECORD_RUN) trimdac --corner $$corner; done | tee records/trimdac.txt
 
-record-trimcase: cosim
+record-trimcase: cosim layout
 	$(RECORD_RUN) trimcase --corner tt | tee records/trimcase.txt
 
-record-longreset: cosim
+record-longreset: cosim layout
 	$(RECORD_RUN) longreset --corner tt --at trst=10m | tee records/longreset.txt
 
 # Each block's shortest bench at the crossings of process, supply, temperature and the R and C corners, and at
 # the locked corners, so that every block, corner and figure stands in one record, misses too.
 CROSSING_CORNERS := ss_cold,ff_hot_lowv,ff_hot_lowv_lowrc,ss_hot_highrc,tt_highrc,tt_lowrc,tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc
-record-crossings: cosim
+record-crossings: cosim layout
 	signoff sim records/crossings.toml startup loop loop_reset pulse linearity enc comparator_block channel \
 	  --corner $(CROSSING_CORNERS) -j 6 --out build/signoff/crossings | tee records/crossings.txt
 
 # Supply steps after calibration, 1 us edges: 10 mV and to either end of the range at typical, and across the
 # whole range from the two extreme corners.
-record-supplystep: cosim
+record-supplystep: cosim layout
 	{ $(RECORD_RUN) supplystep --corner tt --at vend=1.71,1.79,1.81,1.89 -j 4 --out build/signoff/review.supplystep.tt; \
 	  $(RECORD_RUN) supplystep --corner slow_cold --at vend=1.8,1.89 -j 2 --out build/signoff/review.supplystep.slow_cold; \
 	  $(RECORD_RUN) supplystep --corner fast_hot --at vend=1.71,1.8 -j 2 --out build/signoff/review.supplystep.fast_hot; } \
 	  | tee records/supplystep.txt
 
-record-leakstep:
+record-leakstep: layout
 	$(RECORD_RUN) leakstep --corner tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc --at dleak=20p,-20p -j 6 \
 	  --out build/signoff/review.leakstep | tee records/leakstep.txt
 
 # The reference and the CSA over 4 ms from a 10 us and a 1 ms supply ramp, rst_n released 10 us after each.
-record-powerup: cosim
+record-powerup: cosim layout
 	{ $(RECORD_RUN) powerup --corner tt,slow_cold,fast_hot --at ramp=10u --at trst=20u -j 3 --out build/signoff/review.powerup.fast; \
 	  $(RECORD_RUN) powerup --corner tt,slow_cold,fast_hot --at ramp=1m --at trst=1.01m -j 3 --out build/signoff/review.powerup.slow; } \
 	  | tee records/powerup.txt
 
-record-mfseeds:
+record-mfseeds: layout
 	$(RECORD_RUN) pulse --corner tt --samples 20 -j 6 --out build/signoff/review.mfseeds | tee records/mfseeds.txt
 
 # Twice full scale at slow_cold with a 15,000 electron probe 2 ms later, and full scale at typical for the rate limit.
-record-overrange:
+record-overrange: layout
 	{ $(RECORD_RUN) overrange --corner slow_cold --at qe=300000 --at tprobe=2m --out build/signoff/review.overrange.slow_cold; \
 	  $(RECORD_RUN) overrange --corner tt,slow_cold,fast_hot --at qe=150000 --at tprobe=0.3m -j 3 --out build/signoff/review.overrange.fullscale; } \
 	  | tee records/overrange.txt
@@ -145,10 +145,13 @@ record-comparator-offset:
 LAYOUT_DIR := build/layout
 CLEAN_DIRS += $(LAYOUT_DIR)
 
-.PHONY: layout
+.PHONY: layout layout-png
 layout:
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $(LAYOUT_DIR)/csa.gds
 	CSA_LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/csa.tcl > $(LAYOUT_DIR)/magic.log 2>&1 </dev/null
 	@grep -q '^wrote $(LAYOUT_DIR)/csa.gds$$' $(LAYOUT_DIR)/magic.log || { grep -i error $(LAYOUT_DIR)/magic.log; exit 1; }
+
+layout-png: layout
+	klayout -zz -r layout/png.py
