@@ -796,8 +796,8 @@ stack $rfp_tie [expr {[field XRfp y] + [field XRfp ry]}] 1 3
 # FEEDBACK
 # C_f sits beside the input spine with its bottom plate towards it, the reset switch on its far side.
 # rst_mid leaves the switch westwards on m2, csa_rst from its upper gate line, fb upwards to C_f's plate.
-set cf_w 4.14
-set cf_l 4.14
+set cf_w 3.9
+set cf_l 3.9
 lassign [mim_half $cf_w $cf_l] chx chy
 set fb_top [expr {[bottom Min0] - 1.5}]
 set cf_y [expr {$fb_top - $chy}]

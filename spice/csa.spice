@@ -123,7 +123,7 @@ XCfp1 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 XCfp2 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * FEEDBACK
-XCf fb in sky130_fd_pr__cap_mim_m3_1 w=4.14 l=4.14 $ C_f about 35 fF with its wiring, centres the typical peak near 296 mV
+XCf fb in sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ C_f about 35 fF with its wiring, centres the typical peak near 296 mV
 XMf mf1 vg in vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M_f, saturated at the 1 nA leakage in weak inversion; short, so its replica charges its gate fast
 XMfc fb vg mf1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ self-cascode on the same gate holds M_f's V_DS near 3 U_T, so its current rises about 2% over the full swing where a lone L=20 device rose 16%; narrow, to keep its overlap coupling from fb onto vg small
 XMrst fb csa_rst rst_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset switch, minimum size for the least injection
