@@ -65,10 +65,10 @@ RECORD_RUN = signoff sim $(RECORD_CONFIG)
 
 .PHONY: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 .PHONY: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
-.PHONY: record-vtref-loop record-comparator-block record-comparator-offset
+.PHONY: record-vtref-loop record-comparator-block record-comparator-offset record-servo
 records: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 records: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
-records: record-vtref-loop record-comparator-block record-comparator-offset
+records: record-vtref-loop record-comparator-block record-comparator-offset record-servo
 
 record-loopgain: layout
 	$(RECORD_RUN) loop --corner tt --at shift=0,0.3,0.6 | tee records/loopgain.txt
@@ -98,7 +98,7 @@ record-longreset: cosim layout
 CROSSING_CORNERS := ss_cold,ff_hot_lowv,ff_hot_lowv_lowrc,ss_hot_highrc,tt_highrc,tt_lowrc,tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc
 record-crossings: cosim layout
 	signoff sim records/crossings.toml startup loop loop_reset pulse linearity enc comparator_block channel \
-	  --corner $(CROSSING_CORNERS) -j 6 --out build/signoff/crossings | tee records/crossings.txt
+	  --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings | tee records/crossings.txt
 
 # Supply steps after calibration, 1 us edges: 10 mV and to either end of the range at typical, and across the
 # whole range from the two extreme corners.
@@ -126,6 +126,10 @@ record-overrange: layout
 	{ $(RECORD_RUN) overrange --corner slow_cold --at qe=300000 --at tprobe=2m --out build/signoff/review.overrange.slow_cold; \
 	  $(RECORD_RUN) overrange --corner tt,slow_cold,fast_hot --at qe=150000 --at tprobe=0.3m -j 3 --out build/signoff/review.overrange.fullscale; } \
 	  | tee records/overrange.txt
+
+record-servo: layout
+	$(RECORD_RUN) servo_loop --corner tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc --at search=0,1 -j 6 \
+	  --out build/signoff/review.servo | tee records/servo.txt
 
 BLOCK_RUN = signoff sim records/blocks.toml
 
