@@ -133,3 +133,82 @@ Second review
      - While csa_rst is high the integrator's tail is off and vg is held at the replica's level.
      - ``make record-longreset``: the channel with rst_n held low for 10 ms
      - 1.21 mV after trim at code 28 and a 296.1 mV peak, the same as with a 20 us reset (tt)
+
+Review of the first cut
+-----------------------
+
+The first cut was read device by device and run at the crossings of the specification's ranges. Two crossings
+became locked corners (slow_cold_lowrc and fast_hot_highrc). Figures below are from ``signoff sim`` runs of the
+bench named, on the extracted CSA unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - D1
+     - Peaking 2.76 us at ff, 1.89 V, 60 C with R and C high and 1.596 us at ss, 1.71 V, -20 C with R and C low;
+       the R-C corners alone spread it 1.73:1 against the window's 1.625:1.
+     - blocks peaking
+     - C_d stays MIM, and 1.6 pF of gate oxide from d to vss takes a quarter of tau_d off the MIM; R_d and R_i
+       are lower, so their poly capacitance matters less; tau_d/tau_i near 24; centred on the window.
+     - pulse bench at the five locked corners and the six crossings (records/crossings.toml)
+     - 1.606 to 2.586 us at all eleven; margins are 0.35% and 0.54% at the two locked extremes, because the
+       CSA's rise moves with the reference current, which follows 1/R
+   * - D2
+     - Half of the leakage integrator on vdd: a 10 mV supply step moved out by 11 mV.
+     - blocks baseline
+     - Both halves on the input replica, with a preset buffer for power-up; the bias filters' resistors over
+       n-wells on vdd, which cut the CSA's input shift per volt of supply tenfold.
+     - supplystep bench at tt, own rows supply_step and supply_step_range
+     - 1.3 to 5.7 mV for 10 mV and 90 mV steps in 1 us, both signs, baseline error included
+   * - D3
+     - csa_settle_us 332 to 450 us against the 320 us wait.
+     - risks baseline
+     - Preset buffer; no fix of the remaining slew.
+     - channel bench
+     - 330 to 490 us (schematic); listed in signoff/pending
+   * - D4
+     - m= on kit devices in vtref and trimdac.
+     - risks mismatch figures
+     - Repeated instances.
+     - trim bench, 20 seeds at tt
+     - 0.06 to 2.56 mV (schematic, before the shaper change)
+   * - D5
+     - R1, R2 and R10 runs not made.
+     - risks function, linearity
+     - Benches powerup, pulse with 20 samples, overrange; make targets record-powerup, record-mfseeds,
+       record-overrange.
+     - records
+     - full-scale return at tt: csa_out within 10 mV after 111 us, out within 3 mV after 140 us (schematic, first
+       shaper); the committed records are not rerun yet (listed)
+   * - D6
+     - Comparator block bench lost its bias cases.
+     - minor
+     - benches/comparator_block.sp with nominal, +12%, -9%, +37% and -24% bias.
+     - records/blocks.toml
+     - every decision right and held at five corners; supply current 2.9 to 5.1 uA enabled
+   * - D7
+     - A full-scale pulse leaves out 37 to 40 mV low 100 us later.
+     - rate limit
+     - No redesign; room left beside M_f for a matched pole-zero network (about 13 by 15 um).
+     - doublepulse and overrange benches
+     - rate limit in doc/design_notes.md
+   * - D8
+     - INL 4.46% and 2.41% at 1.71 V with C_f low.
+     - blocks linearity
+     - lvt input device, folding source near weak inversion, fold node at vdd - 0.17 V.
+     - linearity bench at every corner and crossing
+     - 0.03 to 0.83% (schematic CSA, final shaper); the top of the swing gained 0.15 V
+   * - D9
+     - The CSA in reset had 16 to 34 degrees; other loops had no run.
+     - risks every row
+     - 5 MOhm in series with the reset switch; leakage loop damped by 4 MOhm in series with its integrator.
+     - loop_reset (own row), leakstep, servo_loop, vtref_loop
+     - reset 15 to 28 deg on the extracted CSA with the final shaper (listed; it was 72 to 76 deg with the first
+       shaper); leakage loop 67 to 75 deg, servo 91 to 101 deg, reference 53 to 73 deg
