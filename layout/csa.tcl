@@ -92,14 +92,19 @@ proc ring_half {cell} {
         [expr {([lindex $ring 3] - [lindex $ring 1]) * 0.0025}]]
 }
 
-proc place {name kind w l nf x y} {
-    set cell [device_cell $kind $w $l $nf]
-    lassign [ring_half $cell] rx ry
+# One instance of a generated cell at (x, y), named as in the schematic
+proc put_instance {cell name x y} {
     box values 0 0 0 0
     set instance [getcell $cell child 0 0 parent [grid $x]um [grid $y]um]
     select cell $instance
     identify $name
     select clear
+}
+
+proc place {name kind w l nf x y} {
+    set cell [device_cell $kind $w $l $nf]
+    lassign [ring_half $cell] rx ry
+    put_instance $cell $name $x $y
     set ::dev($name) [dict create kind $kind w $w l $l nf $nf x [grid $x] y [grid $y] rx $rx ry $ry \
         gpc [expr {$kind eq "p" ? 0.32 : 0.275}]]
     # A minimum-length gate's contact pads are under the m1 minimum area on their own.
@@ -281,11 +286,7 @@ proc resistor_cell {bars bar_l {body vss}} {
 proc resistor {name bars bar_l x y {body vss} {first top}} {
     set cell [resistor_cell $bars $bar_l $body]
     lassign [ring_half $cell] rx ry
-    box values 0 0 0 0
-    set instance [getcell $cell child 0 0 parent [grid $x]um [grid $y]um]
-    select cell $instance
-    identify $name
-    select clear
+    put_instance $cell $name $x $y
     set ::dev($name) [dict create kind r bars $bars l $bar_l x [grid $x] y [grid $y] rx $rx ry $ry]
     set head [expr {([field $name l] - 0.16) / 2.0}]
     for {set k 0} {$k < $bars - 1} {incr k} {
@@ -324,11 +325,7 @@ proc mim {name w l x y} {
         sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
         load csa
     }
-    box values 0 0 0 0
-    set instance [getcell $cell child 0 0 parent [grid $x]um [grid $y]um]
-    select cell $instance
-    identify $name
-    select clear
+    put_instance $cell $name $x $y
     set ::dev($name) [dict create kind c w $w l $l x [grid $x] y [grid $y]]
 }
 
