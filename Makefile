@@ -65,10 +65,10 @@ RECORD_RUN = signoff sim $(RECORD_CONFIG)
 
 .PHONY: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 .PHONY: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
-.PHONY: record-vtref-loop record-comparator-block record-comparator-offset record-servo
+.PHONY: record-vtref-loop record-comparator-block record-comparator-offset record-servo record-settle
 records: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 records: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
-records: record-vtref-loop record-comparator-block record-comparator-offset record-servo
+records: record-vtref-loop record-comparator-block record-comparator-offset record-servo record-settle
 
 record-loopgain: layout
 	$(RECORD_RUN) loop --corner tt --at shift=0,0.3,0.6 | tee records/loopgain.txt
@@ -130,6 +130,14 @@ record-overrange: layout
 record-servo: layout
 	$(RECORD_RUN) servo_loop --corner tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc --at search=0,1 -j 6 \
 	  --out build/signoff/review.servo | tee records/servo.txt
+
+# The search with and without the CSA at the locked corners: the trim bench drives the shaper from a source that
+# has settled, the channel from a CSA still settling after reset. Equal codes show that the search does not see it.
+LOCKED_CORNERS := tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc
+record-settle: cosim layout
+	{ $(RECORD_RUN) trim --corner $(LOCKED_CORNERS) -j 5 --out build/signoff/review.settle.trim; \
+	  $(RECORD_RUN) channel --corner $(LOCKED_CORNERS) -j 5 --out build/signoff/review.settle.channel; } \
+	  | tee records/settle.txt
 
 BLOCK_RUN = signoff sim records/blocks.toml
 

@@ -564,15 +564,16 @@ stack $vbn2_x $casc_gate 1 4
 
 # OUTPUT BRANCH
 # XMp2 sits at the end of the lowest folding-source row and takes fold from that row's strap.
-set p2_w 10
+set p2_w 15
 set p2_l 2
-set p2_nf 6
-set p4 {p 6 4 1}
+set p2_nf 12
+set p4 {p 10 4 1}
 set right_edge [expr {max($in_right, $fold_right) + 4.0}]
 
 lassign [size_of p $p2_w $p2_l $p2_nf] hx hy
-place XMp2 p $p2_w $p2_l $p2_nf [expr {[right Dp0r] + 0.5 + $hx}] [field Mp0l y]
-parity_taps XMp2 1 -$fold_strap
+set p2_y [expr {[field Mp0l y] - [field Mp0l ry] + $hy}]
+place XMp2 p $p2_w $p2_l $p2_nf [expr {[right Dp0r] + 0.5 + $hx}] $p2_y
+parity_taps XMp2 1 [expr {$fold_fold(0) - $p2_y}]
 hline m2 $fold_fold(0) [lindex [stripes Mp0r 1] end] [lindex [stripes XMp2 1] end]
 set p2_out [strap XMp2 0 $fold_strap]
 set p2_gate [gate_line XMp2 top]
@@ -749,8 +750,9 @@ vline m3 $ibn_x $sink_yt $ibn_bottom
 set p4_gate [gate_y XMp4 bottom]
 gate_line XMp4 bottom
 vline m3 $vbp2r_x [expr {$ay}] $p4_gate
-hline m3 $p4_gate $vbp2r_x [expr {[field XMp4 x] + 1.0}]
-stack [expr {[field XMp4 x] + 1.0}] $p4_gate 1 3
+stack $vbp2r_x $p4_gate 3 4
+hline m4 $p4_gate $vbp2r_x [field XMp4 x]
+stack [field XMp4 x] $p4_gate 1 4
 
 vline m3 $vbn2r_x $vbn2r_y [expr {$ay + 0.75}]
 stack $vbn2r_x [gate_y XMn3 top] 1 3
@@ -793,8 +795,8 @@ stack $rfp_tie [expr {[field XRfp y] + [field XRfp ry]}] 1 3
 # FEEDBACK
 # C_f sits beside the input spine with its bottom plate towards it, the reset switch on its far side.
 # rst_mid leaves the switch westwards on m2, csa_rst from its upper gate line, fb upwards to C_f's plate.
-set cf_w 3.9
-set cf_l 3.9
+set cf_w 3.8
+set cf_l 3.8
 lassign [mim_half $cf_w $cf_l] chx chy
 set fb_top [expr {[bottom Min0] - 1.5}]
 set cf_y [expr {$fb_top - $chy}]
@@ -802,6 +804,15 @@ mim XCf $cf_w $cf_l [expr {-1.0 - $cf_w / 2.0 - 0.67}] $cf_y
 lassign [mim_bottom XCf] x y
 hline m4 $y $x 0
 vline m4 0 $in_gate(0) $y
+
+# C_z under C_f, its bottom plate on the input spine as well
+set cz_w 5.5
+set cz_l 5.5
+lassign [mim_half $cz_w $cz_l] zhx zhy
+set cz_y [expr {$fb_top - 2 * $chy - 1.5 - $zhy}]
+mim XCz $cz_w $cz_l [expr {-1.0 - $cz_w / 2.0 - 0.67}] $cz_y
+lassign [mim_bottom XCz] x y
+hline m4 $y $x 0
 lassign [size_of n 0.42 0.15 1] hx hy
 place XMrst n 0.42 0.15 1 [expr {[field XCf x] - $chx - 1.5 - $hx}] $cf_y
 lassign [pin XMrst 1] fb_x y
@@ -826,6 +837,13 @@ vline m4 $x $y1 $y2
 hline m4 $y2 $x $rst_mid_up
 vline m4 $rst_mid_up $y2 $y
 
+# rst_mid reaches C_z's top plate on m5, over the csa_rst line
+lassign [mim_top XCz] x2 y2
+stack $rst_mid_x $y 4 5
+vline m5 $rst_mid_x $y $y2 1.6
+hline m5 $y2 $rst_mid_x $x2 1.6
+via4 $x2 $y2
+
 # REPLICA OF M_F
 # Four rows of XMfr fingers on common columns, so single m3 lines collect each net. M_f closes the
 # second row with a dummy after it and free room beyond for a matched pole-zero network.
@@ -837,7 +855,7 @@ set rep_x0 [expr {$in_left - 0.2}]
 set rep_strap 1.6
 
 lassign [size_of n $rep_w $rep_l 1] ux uy
-set y [expr {$fb_top - 2 * $chy - 1.5 - $uy}]
+set y [expr {$cz_y - $zhy - 1.5 - $uy}]
 foreach nf $rep_rows r {0 1 2 3} {
     set entries [list [list Dr${r}l n $rep_w $rep_l 1] [list XMfr$r n $rep_w $rep_l $nf]]
     if {$r == 1} { lappend entries [list XMf n $rep_w $rep_l 1] }
@@ -985,6 +1003,10 @@ hline m1 [gate_y XMbfsw top] [stripe XMbfsw 0] $bfsw_gate_x
 stack $bfsw_gate_x [gate_y XMbfsw top] 1 3
 lassign [pin XMbfsw 1] x y
 set y2 [expr {$chain_y + 1.6}]
+# The m2 line keeps clear of the C_bf gate stacks on the same m3 drop.
+for {set r 0} {$r < $cbf_rows} {incr r} {
+    if {abs($y2 - $cbf_gate($r)) < 1.0} { set y2 [expr {$cbf_gate($r) + 1.0}] }
+}
 vline m2 $x $y $y2 0.26
 hline m2 $y2 $x $vbp1f_drop
 via2 $vbp1f_drop $y2

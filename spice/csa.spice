@@ -75,7 +75,7 @@ XMp1_47 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83
 XMp1_48 fold vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 nf=5 ad=7.83 as=7.83 pd=55.7 ps=55.7
 
 * OUTPUT BRANCH
-XMp2 csa_out vbp2 fold vdd sky130_fd_pr__pfet_01v8 w=60 l=2 nf=6 ad=10.15 as=10.15 pd=80 ps=80 $ cascode at 15 uA in weak inversion, L=2 keeps gm*ro up at 0.25 V of V_SD near the top of the swing
+XMp2 csa_out vbp2 fold vdd sky130_fd_pr__pfet_01v8 w=180 l=2 nf=12 ad=28.28 as=28.28 pd=210 ps=210 $ cascode at 15 uA deep in weak inversion; wide, because at w=60 its saturation voltage near 0.16 V at ss and -20 C cost the top of the swing its loop gain
 XMn2 csa_out vbn2 nx vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ NMOS cascode of the output sink, wide for a low V_GS, so the sink below keeps 0.1 V of margin with csa_out resting at 0.52 V
 XMn1_1 nx vbn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 uA sink, three units of the bias diode
 XMn1_2 nx vbn1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,7 +109,7 @@ XCbf20 vdd vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.5
 XMp3 vbn2r ibp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ copy of the diode current for the cascode gate
 XMn3 vbn2r vbn2r vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low W/L diode, vbn2 near 0.96 V, which balances the output sink's two V_DS against the input device's
 XMn4 vbp2r ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA copy for the PMOS cascode gate
-XMp4 vbp2r vbp2r vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low W/L diode, sets the fold node near vdd - 0.17 V
+XMp4 vbp2r vbp2r vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low W/L diode, sets the fold node near vdd - 0.15 V, which shares the headroom between the folding source and the cascode
 
 * BIAS FILTERS
 XRfn vbn2r vbn2 vss sky130_fd_pr__res_high_po_0p35 l=1003 $ 1 MOhm cascode-gate filters, their diodes' noise reached the input through the cascodes' gds
@@ -123,11 +123,12 @@ XCfp1 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 XCfp2 vdd vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * FEEDBACK
-XCf fb in sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ C_f about 35 fF with its wiring, centres the typical peak near 296 mV
+XCf fb in sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ C_f about 35 fF with its wiring and the reset path, centres the typical peak near 300 mV
 XMf mf1 vg in vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M_f, saturated at the 1 nA leakage in weak inversion; short, so its replica charges its gate fast
 XMfc fb vg mf1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ self-cascode on the same gate holds M_f's V_DS near 3 U_T, so its current rises about 2% over the full swing where a lone L=20 device rose 16%; narrow, to keep its overlap coupling from fb onto vg small
 XMrst fb csa_rst rst_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset switch, minimum size for the least injection
-XRrst rst_mid in vss sky130_fd_pr__res_high_po_0p35 l=5015 $ 5 MOhm puts the zero of the reset path, 1/(2 pi R C_f), near 0.9 MHz, below the 3.5 to 5 MHz crossover, so the CSA in reset keeps its measuring-mode margin; C_f still discharges with R C_f near 0.2 us
+XRrst rst_mid in vss sky130_fd_pr__res_high_po_0p35 l=5015 $ 5 MOhm in series with the reset switch, so the CSA in reset sees a zero and not unity feedback at its crossover
+XCz rst_mid in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ C_z across the reset resistor puts the zero near 0.3 MHz, well under the 2 to 3 MHz crossover in reset; it floats outside reset and adds nothing to in
 
 * LEAKAGE LOOP
 XMs1 ns1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 150 nA for the nA chain; w=1 because narrower long devices fail the ss model check
