@@ -135,7 +135,7 @@ record-servo: layout
 # has settled, the channel from a CSA still settling after reset. Equal codes show that the search does not see it.
 LOCKED_CORNERS := tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc
 record-settle: cosim layout
-	{ $(RECORD_RUN) trim --corner $(LOCKED_CORNERS) -j 5 --out build/signoff/review.settle.trim; \
+	{ $(RECORD_RUN) trim --corner $(LOCKED_CORNERS) --samples 0 -j 5 --out build/signoff/review.settle.trim; \
 	  $(RECORD_RUN) channel --corner $(LOCKED_CORNERS) -j 5 --out build/signoff/review.settle.channel; } \
 	  | tee records/settle.txt
 

@@ -158,35 +158,39 @@ bench named, on the extracted CSA unless marked schematic.
      - C_d stays MIM, and 1.6 pF of gate oxide from d to vss takes a quarter of tau_d off the MIM; R_d and R_i
        are lower, so their poly capacitance matters less; tau_d/tau_i near 24; centred on the window.
      - pulse bench at the five locked corners and the six crossings (records/crossings.toml)
-     - 1.606 to 2.586 us at all eleven; margins are 0.35% and 0.54% at the two locked extremes, because the
-       CSA's rise moves with the reference current, which follows 1/R
+     - 1.614 to 2.584 us at all eleven on the extracted CSA (crossing record); margins are 0.9% and 0.6% at
+       the two locked extremes, because the CSA's rise moves with the reference current, which follows 1/R
    * - D2
      - Half of the leakage integrator on vdd: a 10 mV supply step moved out by 11 mV.
      - blocks baseline
      - Both halves on the input replica, with a preset buffer for power-up; the bias filters' resistors over
        n-wells on vdd, which cut the CSA's input shift per volt of supply tenfold.
      - supplystep bench at tt, own rows supply_step and supply_step_range
-     - 1.3 to 5.7 mV for 10 mV and 90 mV steps in 1 us, both signs, baseline error included
+     - 1.2 to 4.1 mV at tt for 10 mV and 90 mV steps in 1 us, both signs, and at most 5.5 mV for steps across
+       the whole range at slow_cold and fast_hot, baseline error included (supply-step record)
    * - D3
      - csa_settle_us 332 to 450 us against the 320 us wait.
      - risks baseline
-     - Preset buffer; no fix of the remaining slew.
-     - channel bench
-     - 330 to 490 us (schematic); listed in signoff/pending
+     - Preset buffer; the remaining slew is left, because the search does not see it.
+     - channel and trim benches at the five locked corners (settle record)
+     - csa_settle_us 331 to 474 us on the extracted CSA, but the trim bench without a CSA lands the same five
+       codes as the channel, with baselines within 0.4 mV
    * - D4
      - m= on kit devices in vtref and trimdac.
      - risks mismatch figures
      - Repeated instances.
      - trim bench, 20 seeds at tt
-     - 0.06 to 2.56 mV (schematic, before the shaper change)
+     - trim bench, 20 samples at each locked corner: 0.007 to 1.89 mV at tt, at most 3.38 mV (settle record run
+       with mismatch); comparator 3 sigma 1.36 mV over 20 samples
    * - D5
      - R1, R2 and R10 runs not made.
      - risks function, linearity
      - Benches powerup, pulse with 20 samples, overrange; make targets record-powerup, record-mfseeds,
        record-overrange.
      - records
-     - full-scale return at tt: csa_out within 10 mV after 111 us, out within 3 mV after 140 us (schematic, first
-       shaper); the committed records are not rerun yet (listed)
+     - 4 ms power-up: same code and baseline for both ramps, drift under 0.01 mV; M_f over 20 samples: csa_out
+       0.557 to 0.579 V, peak 294.7 to 298.5 mV, peaking 2.03 to 2.11 us; twice full scale at slow_cold: out
+       within 3 mV after 222 us (records, extracted CSA)
    * - D6
      - Comparator block bench lost its bias cases.
      - minor
@@ -198,17 +202,20 @@ bench named, on the extracted CSA unless marked schematic.
      - rate limit
      - No redesign; room left beside M_f for a matched pole-zero network (about 13 by 15 um).
      - doublepulse and overrange benches
-     - rate limit in doc/design_notes.md
+     - second pulse 100 us later starts 65 to 66 mV low, height from its own start 0.99; rate limit one
+       full-scale pulse every 175 us, in the design notes
    * - D8
      - INL 4.46% and 2.41% at 1.71 V with C_f low.
      - blocks linearity
      - lvt input device, folding source near weak inversion, fold node at vdd - 0.17 V.
      - linearity bench at every corner and crossing
-     - 0.03 to 0.83% (schematic CSA, final shaper); the top of the swing gained 0.15 V
+     - 0.25 to 0.82% on the extracted CSA at all eleven corners, after a wider output cascode (XMp2) and a
+       higher fold node gave back the loop gain that the final shaper's load took at the top of the swing
    * - D9
      - The CSA in reset had 16 to 34 degrees; other loops had no run.
      - risks every row
-     - 5 MOhm in series with the reset switch; leakage loop damped by 4 MOhm in series with its integrator.
+     - 5 MOhm in series with the reset switch and C_z across it; leakage loop damped by 4 MOhm in series with its
+       integrator.
      - loop_reset (own row), leakstep, servo_loop, vtref_loop
-     - reset 15 to 28 deg on the extracted CSA with the final shaper (listed; it was 72 to 76 deg with the first
-       shaper); leakage loop 67 to 75 deg, servo 91 to 101 deg, reference 53 to 73 deg
+     - reset 87.5 to 91.8 deg on the extracted CSA at all eleven corners; leakage loop 61.8 to 73.0 deg, servo
+       90.9 to 101.3 deg, reference 53.2 to 73.2 deg (records)

@@ -109,23 +109,63 @@ These notes come from `signoff sim` runs of the schematic at the corner named, o
   1.3 V/V at csa_out. The cause was the 10 MOhm bias filter's own capacitance, 0.19 pF to the substrate at the
   folding source's gate against 45 pF to vdd, so the gate lagged the supply. With XRbf and XRfp over an n-well on
   vdd the input moves 0.25 mV/V and a 10 mV step moves out by under 3.5 mV, baseline error included.
-- **The preset is a few mV off the final gate level**, in a direction that changes with corner (+6 mV at tt,
-  +11 mV at fast_hot). The loop's slew (0.5 nA on 10 pF) then sets csa_settle_us, 330 to 490 us after rst_n
-  against the 320 us wait. The baseline does not depend on it: during the search the R_d shunt holds d on v_b, so
-  out does not see csa_out, and the trim bench, which has no CSA, lands the same code as the channel.
+- **The preset is a few mV off the final gate level**, in a direction that changes with corner. The loop's slew
+  (0.5 nA on 10 pF) then sets csa_settle_us, 330 to 486 us after rst_n on the extracted CSA, against the 320 us
+  wait. The search does not depend on it. During each comparison the R_d shunt holds d on v_b, and between
+  comparisons a drift of 1 mV in 100 us on csa_out reaches d as its slope times tau_d, about 0.14 mV. The trim
+  bench, which drives the shaper from a settled source and has no CSA, lands the same code as the channel at all
+  five locked corners (28, 25, 30, 25 and 31), with final baselines within 0.4 mV of each other
+  (`make record-settle`).
+
+## After the final shaper and the drawn core
+
+These come from `signoff sim` runs on the extracted CSA unless marked as schematic.
+
+- **The CSA in reset fell to 15 to 28 degrees.** The final shaper's larger C_d loads csa_out more, and the
+  measuring-mode crossover fell to about 1.2 MHz, close above the 0.9 MHz zero of the 5 MOhm reset path, so
+  the reset loop crossed over while its feedback still fell at 20 dB a decade. A longer resistor (about
+  15 MOhm) would have moved the zero, but the detector charges through it at power-up. C_z, a 5.5 by 5.5 um
+  MIM across the resistor, moves the zero to about 0.3 MHz instead. It floats outside reset, since its only
+  paths are the resistor and the open switch. The reset loop now crosses at 2.2 to 3.3 MHz with 87 to 92
+  degrees at the five locked corners (loop_reset bench, each corner).
+- **INL reached 1.08% at slow_cold_lowrc.** A full-scale step takes csa_out to 1.37 V (schematic) there, and
+  the input then moved 85 uV at 150,000 electrons against 9 uV at 30,000, so the open-loop gain fell by half
+  at the top of the swing. The output cascode XMp2 at w=60 ran at an inversion coefficient near 4.5 with a
+  saturation voltage near 0.16 V, and had 0.165 V. Attempts, schematic, slow_cold_lowrc:
+  - a wider XMp4 alone, which raises the fold node: w=7 gave 1.84%, w=8 1.63% (2.19% before); w=10 and
+    wider starved the folding source and the channel gain fell by 7 to 30%, so these INL figures meant little;
+  - a longer folding source (l=1.5 and 2) raised its saturation voltage and gave 2.91% and 3.29%;
+  - a wider XMp2 (w=120 to 240) with XMp4 at w=8 to 10 gave 1.16 to 1.44% at the same gain.
+  XMp2 is now w=180 in 12 fingers and XMp4 w=10. On the extracted CSA INL is 0.82% at slow_cold_lowrc and
+  0.25% at fast_hot_highrc.
+- **C_z pulled the gain down by 5%.** rst_mid now follows in, so the 0.86 fF between the fb and rst_mid
+  wiring adds to C_f, and the typical peak fell from 299 to 285 mV. C_f went from 3.9 to 3.8 um square, and
+  the pulse bench gives 296.6 mV at tt.
+
+## Rate limit
+
+A full-scale pulse leaves the CSA about 0.6 V up, and only M_f's small excess current (0.06 to 0.2 nA on C_f in
+the over-range record) brings it back, so out undershoots the baseline while csa_out returns. The figures are from the over-range and double-pulse records
+(`make record-overrange`, `make record-doublepulse`), extracted CSA:
+
+- out is back within 3 mV (1% of full scale) of the baseline 151 to 172 us after a full-scale pulse at tt,
+  slow_cold and fast_hot, and a 15,000 e- probe 300 us after it reads 0.98 of its height alone;
+- a second full-scale pulse 100 us after the first starts 65 to 66 mV below the baseline, and its height from its
+  own start is 0.99 of a single pulse;
+- twice full scale at slow_cold drives csa_out to 1.50 V; the CSA is back within 10 mV after 485 us and out within
+  3 mV after 222 us, and a probe 2 ms later reads 1.00.
+
+So the channel holds its baseline to 1% of full scale for full-scale pulses at most one every 175 us (about 5,700
+a second). Faster pulses keep their height from their own start, but a reading against the trimmed baseline is then
+low by the undershoot. A pole-zero network matched to M_f would remove it, and the layout leaves room for one beside
+M_f.
 
 ## Open
 
-- csa_settle_us is 332, 369 and 450 us at tt, slow_cold and fast_hot, against the 320 us allowed by the plan. A spike of
-  about 50 ns when the R_d shunt opens at the end of the search first set it at every corner (1.8 mV at tt); a minimum
-  shunt switch brought it under 1 mV except at fast_hot. Elsewhere the slow approach of the leakage loop sets it.
-- A full-scale pulse makes the leakage loop's integrator slew, which speeds the return and leaves an undershoot at out:
-  a second pulse 100 us later rides 37 to 40 mV below the baseline (the double-pulse record). A slower tail after the
-  search was tried: the undershoot fell to 14 mV at tt, but the CSA had returned only 0.2 V by the second pulse and
-  clipped it to 187 mV, so the single-speed loop was kept. The tail at 25 us is 2.8 to 25.8 mV against the 3 mV stretch row, mostly because tau_d is
-  6.2 us.
-- ENC is 666 e- at tt against the 600 e- stretch row.
-- The comparator's trip point spreads with sigma 0.71 mV over 20 samples (3 sigma 2.1 mV against the 2 mV budget); the
-  trim bench still lands every sample within 3.4 mV.
-- The reference's output mirrors use m= on kit devices, so each group shares one mismatch draw and the mismatch run
-  underestimates its ratio errors.
+- ENC is 640 e- at tt on the extracted CSA against the 600 e- stretch row (568 to 706 e- over the five locked
+  corners and the crossings).
+- The tail 25 us after a full-scale pulse is 24 to 85 mV against the 3 mV stretch row, for the reason above.
+- The comparator's trip point has a 3 sigma of 1.36 mV over 20 mismatch samples, inside its 2 mV budget.
+- The servo bench's own copy check (its assembly of the shaper's subcircuits against the shaper cell) reads 0.40
+  mV at slow_cold with the search on, against 0.1 mV. Its row is meant for the search off, and there it reads
+  under 2e-9 mV at every locked corner. The servo's margin at slow_cold with the search on is 95 degrees.
