@@ -180,8 +180,8 @@ bench named, on the extracted CSA unless marked schematic.
      - risks mismatch figures
      - Repeated instances.
      - trim bench, 20 seeds at tt
-     - trim bench, 20 samples at each locked corner: 0.007 to 1.89 mV at tt, at most 3.38 mV (settle record run
-       with mismatch); comparator 3 sigma 1.36 mV over 20 samples
+     - trim bench, 20 mismatch samples at tt: 0.007 to 1.89 mV (`make test`); comparator trip point 3 sigma
+       1.36 mV over 20 samples (comparator offset record)
    * - D5
      - R1, R2 and R10 runs not made.
      - risks function, linearity

@@ -34,7 +34,7 @@ comparator finds the shaper baseline on the 0.6 V reference. A threshold-voltage
 
 ## Results
 
-The CSA core is drawn (layout/csa.tcl, 63,522 um2, DRC clean in KLayout and Magic, LVS matched), and every figure
+The CSA core is drawn (layout/csa.tcl, 63,497 um2 as `make test` prints it, DRC clean in KLayout and Magic, LVS matched), and every figure
 below simulates its extraction (capacitance only) with the other blocks as schematic with estimated wire loads.
 The figures come from the crossing record (`make record-crossings`, records/crossings.txt) on this revision,
 which runs the same benches as `make test` at the five locked corners and at six more crossings. Typical is tt,
@@ -52,6 +52,8 @@ two worst crossings of passives against transistors.
 | Offset before trim, mid code (mV) | quoted | -14.9 | -27.6 | -4.0 | -27.8 | -5.9 | quoted |
 | Offset after trim (mV) | quoted | -1.22 | +0.48 | +1.02 | +1.08 | -1.50 | quoted |
 | Trim code | | 28 | 25 | 30 | 25 | 31 | |
+| Baseline error, 20 mismatch samples at tt, trim bench (mV), from `make test` | at most 6 | 0.007 to 1.89 | | | | | met |
+| Baseline after a 1 us supply step from 1.8 V to 1.79, 1.81, 1.71 and 1.89 V at tt (mV), own rows | at most 6 | 1.24 to 4.11 | | | | | met |
 | CSA loop phase margin with 20 pF (deg) | at least 55 | 99.2 | 97.9 | 101.2 | 99.6 | 99.0 | met |
 | CSA loop phase margin in reset with 20 pF (deg), own row | at least 55 | 90.4 | 87.5 | 91.7 | 90.6 | 90.2 | met |
 | Reference start-up, 10 us and 1 ms ramps (ratio) | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
@@ -91,8 +93,8 @@ each run is in records/; misses are kept as printed):
 ![Channel at tt](doc/channel_tt.png)
 ![Pulse at three corners](doc/pulse_corners.png)
 
-The layout plot is drawn by layout/png.py (`make layout-png`) and the other plots by doc/plots.py (`make plots`) from
-the waveforms of the last `make test`.
+The layout plot is drawn by layout/png.py (`make layout-png`). The two waveform plots are from the first cut's
+schematic and are not redrawn yet: doc/plots.py needs matplotlib, which this machine does not have.
 
 ## Ports
 
@@ -127,7 +129,8 @@ The project needs these tools on PATH: ngspice 45 with XSPICE and vlnggen, Veril
 reports SIGNOFF PASS, OPEN or FAIL. Only SIGNOFF PASS is signed off; OPEN means that everything failing is on
 signoff/pending. The kit is SKY130 (sky130A) under $PDK_ROOT.
 
-CI (`.ci/run`) installs make and g++ if they are missing, builds from source and runs `make test`.
+CI (`.ci/run`) installs make and g++ if they are missing, builds from source and runs `make test`. A clean-clone run
+on this 8-core machine took 678 s, against the 30 minutes CI aims at.
 
 ## Layout of the repository
 
