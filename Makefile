@@ -16,9 +16,11 @@ channel: cosim layout
 	signoff sim signoff/topqcal.toml channel --corner tt
 
 # PLOTS
-# doc/*.png are drawn by doc/plots.py from the waveforms of the last make test.
+# doc/*.png are drawn by doc/plots.py, through ImageMagick, from the waveforms of the last make test (or of the
+# runs folder given as PLOT_RUNS) and from records/enc_cdet.txt.
+PLOT_RUNS ?= build/signoff/topqcal/spec
 plots:
-	python3 doc/plots.py
+	python3 doc/plots.py $(PLOT_RUNS)
 
 
 # SEARCH LOGIC
@@ -29,9 +31,9 @@ plots:
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/trim_search_cosim.so
 COSIM_SOURCES := rtl/trim_search_cosim.sv rtl/trim_search.sv
-CLEAN_DIRS += $(COSIM_DIR)
+CLEAN_DIRS += $(COSIM_DIR) build/logic build/flow
 
-.PHONY: cosim cosim-smoke logic-lint
+.PHONY: cosim cosim-smoke logic-lint logic flow
 
 cosim: $(COSIM_LIB)
 
@@ -49,6 +51,13 @@ cosim-smoke: $(COSIM_LIB)
 	@grep -E '^[a-z_]+ = ' $(COSIM_DIR)/smoke.log
 	@grep -q '^failures = 0$$' $(COSIM_DIR)/smoke.log
 
+logic:
+	SIGNOFF_DIR=build/logic benches/logic/run_logic.sh
+
+# trim_search through the stock OpenROAD flow on sky130_fd_sc_hd, in build/flow
+flow:
+	flow/run_flow.sh
+
 logic-lint:
 	verilator --lint-only -Wall rtl/trim_search.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/trim_search.sv; synth -top trim_search; check -assert"
@@ -65,10 +74,11 @@ RECORD_RUN = signoff sim $(RECORD_CONFIG)
 
 .PHONY: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 .PHONY: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
-.PHONY: record-vtref-loop record-comparator-block record-comparator-offset record-servo record-settle
+.PHONY: record-vtref-loop record-comparator-block record-comparator-offset record-servo record-settle record-enc-cdet
 records: record-loopgain record-doublepulse record-comparator record-trimdac record-trimcase record-longreset
 records: record-crossings record-supplystep record-leakstep record-powerup record-mfseeds record-overrange
-records: record-vtref-loop record-comparator-block record-comparator-offset record-servo record-settle
+records: record-vtref-loop record-comparator-block record-comparator-offset record-servo record-settle record-enc-cdet
+records: record-model
 
 record-loopgain: layout
 	$(RECORD_RUN) loop --corner tt --at shift=0,0.3,0.6 | tee records/loopgain.txt
@@ -138,6 +148,29 @@ record-settle: cosim layout
 	{ $(RECORD_RUN) trim --corner $(LOCKED_CORNERS) --samples 0 -j 5 --out build/signoff/review.settle.trim; \
 	  $(RECORD_RUN) channel --corner $(LOCKED_CORNERS) -j 5 --out build/signoff/review.settle.channel; } \
 	  | tee records/settle.txt
+
+# ENC against detector capacitance at 1 and 5 nA of leakage, for the datasheet
+record-enc-cdet: layout
+	$(RECORD_RUN) enc --corner $(LOCKED_CORNERS) --at cdet=5p,10p,20p,30p,40p --at ileak=1n,5n -j 3 \
+	  --out build/signoff/review.enc_cdet | tee records/enc_cdet.txt
+
+# The model fitted at each locked corner: its whole linearity curve and the calibration over untrimmed offsets
+MODEL_RECORD_DIR := build/signoff/review.model
+MODEL_RECORD_RUN := signoff sim signoff/topqcal.toml model --corner $(LOCKED_CORNERS) --at records=1 -j 2
+.PHONY: record-model model-test
+record-model: layout
+	$(MODEL_RECORD_RUN) --out $(MODEL_RECORD_DIR)
+	{ echo "From the real-number model, fitted at each corner by: $(MODEL_RECORD_RUN)"; \
+	  for corner in tt slow_cold fast_hot slow_cold_lowrc fast_hot_highrc; do \
+	    grep '^model linearity' $(MODEL_RECORD_DIR)/spec/model/$${corner}_records_1.0/command.log || exit 1; \
+	  done; } > records/model_linearity.txt
+	{ echo "From the real-number model, fitted at each corner by: $(MODEL_RECORD_RUN)"; \
+	  for corner in tt slow_cold fast_hot slow_cold_lowrc fast_hot_highrc; do \
+	    grep '^model calibration' $(MODEL_RECORD_DIR)/spec/model/$${corner}_records_1.0/command.log || exit 1; \
+	  done; } > records/model_calibration.txt
+
+model-test:
+	TMPDIR=/tmp python3 model/test_run_model.py
 
 BLOCK_RUN = signoff sim records/blocks.toml
 

@@ -84,7 +84,7 @@ meas tran vmax max v(out) from=$&t_pulse to=$&t_stop
 let peak_mv = (vmax - base)*1000
 
 * Waveforms for doc/plots.py, in this run's own folder
-wrdata channel_waves.dat v(xdut.csa_out) v(out) v(vref) v(done)
+wrdata channel_waves.dat v(xdut.csa_out) v(out) v(vref) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 echo "offset_pre_mv = $&offset_pre_mv"
 echo "offset_post_mv = $&offset_post_mv"

@@ -1,15 +1,15 @@
 equivalent noise charge: an estimate from .noise, with the gain from a short transient at the same corner
-.param qe=15000
+.param qe=15000 cdet=20p ileak=1n
 .csparam qe={qe}
 .include spice/topqcal.spice
 
 * SUPPLY AND DETECTOR
-* .noise leaves ideal sources silent, so the leakage's shot noise 2qI is the thermal noise of
-* 51.7 MOhm held at 27 C, coupled to the input through a blocking capacitor.
+* .noise leaves ideal sources silent, so the leakage's shot noise 2qI is the thermal noise of 2kT/(qI)
+* held at 27 C (51.7 MOhm at 1 nA), coupled to the input through a blocking capacitor.
 Vsupply vdd 0 {vdd}
-Cdet in 0 20p
-Ileak in 0 1n
-Rshot in shot 51.7meg temp=27
+Cdet in 0 {cdet}
+Ileak in 0 {ileak}
+Rshot in shot {2*1.380649e-23*300.15/(1.602177e-19*ileak)} temp=27
 Cshot shot 0 1
 Isig in 0 PULSE(0 {qe*1.602e-19/20n} 10u 1n 1n 19n 1)
 

@@ -63,8 +63,10 @@ two worst crossings of passives against transistors.
 
 Across the six other crossings (ss and ff at 1.71 V, ss hot with high R and C, tt with high and low R and C, ss
 cold at 1.71 V) the same record gives peaking 1.61 to 2.58 us, INL at most 0.82%, ENC 568 to 706 e-, baseline error
-at most 1.92 mV, phase margin 97.9 to 101.5 degrees and 87.5 to 91.8 degrees in reset. The model, the logic's bench, reset test and flow, and the datasheet are not built
-yet; signoff/pending lists each one. Stretch rows gate nothing and are printed as measured.
+at most 1.92 mV, phase margin 97.9 to 101.5 degrees and 87.5 to 91.8 degrees in reset. The real-number model (model/), the search logic's
+self-checking bench and Icarus reset test (benches/logic/) and the OpenROAD flow of trim_search (flow/) are command
+benches of `make test`; their figures, with the ENC against detector capacitance, are in the datasheet
+(doc/datasheet.md). Stretch rows gate nothing and are printed as measured.
 
 Review records, on the extracted CSA with the other blocks as schematic, from the make target named (the text of
 each run is in records/; misses are kept as printed):
@@ -91,10 +93,11 @@ each run is in records/; misses are kept as printed):
 
 ![CSA core as drawn](doc/csa_layout.png)
 ![Channel at tt](doc/channel_tt.png)
-![Pulse at three corners](doc/pulse_corners.png)
+![Pulse at the locked corners](doc/pulse_corners.png)
+![ENC against detector capacitance](doc/enc_cdet.png)
 
-The layout plot is drawn by layout/png.py (`make layout-png`). The two waveform plots are from the first cut's
-schematic and are not redrawn yet: doc/plots.py needs matplotlib, which this machine does not have.
+The layout plot is drawn by layout/png.py (`make layout-png`), the others by doc/plots.py (`make plots`) through
+ImageMagick, from the pulse runs of `make test` and a channel run at tt on this revision.
 
 ## Ports
 
@@ -143,4 +146,6 @@ on this 8-core machine took 678 s, against the 30 minutes CI aims at.
 | signoff/ | the configuration, the locked limits and the pending list |
 | records/ | review records from `make records`, with their configuration |
 | tests/ | planted faults (tests/faults) and the project's own test inputs (tests/cases) |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes and plots |
+| model/ | the real-number SystemVerilog model of the channel and its bench |
+| flow/ | the OpenROAD flow script of trim_search |
