@@ -89,7 +89,7 @@ each run is in records/; misses are kept as printed):
 | Comparator on the real out network | tt, slow_cold, fast_hot | trip point within 0.001 mV; kick at most 0.075 mV on out and 0.21 mV on vref | `make record-comparator` |
 | Trim case 0.95 LSB past a code boundary | tt | expected code 27, +0.40 LSB after trim (LSB 4.2 mV) | `make record-trimcase` |
 | DAC sweep of all 64 codes, without mismatch | tt, slow_cold, fast_hot | LSB 175.0 to 176.3 nA, monotonic, half cell 0.47 to 0.48 LSB, output resistance 149 to 191 MOhm | `make record-trimdac` |
-| Channel with rst_n low for 10 ms | tt | not rerun on this revision; records/longreset.txt is from the first cut | `make record-longreset` |
+| Channel with rst_n low for 10 ms | tt | miss: the run ends, but csa_out never rises 1 mV above its final value after rst_n, so the settle measure, which needs both crossings, finds nothing and the deck prints no figures | `make record-longreset` |
 
 ![CSA core as drawn](doc/csa_layout.png)
 ![Channel at tt](doc/channel_tt.png)
@@ -122,12 +122,16 @@ Two commands, from the repository root:
     make channel    # the whole channel at typical: supply ramp, trim, then a 150,000 electron pulse
     make test       # signoff run on every configuration in signoff/, then the pending list
 
+`make logic` runs the search logic's bench and reset test in Icarus, `make flow` takes trim_search through the
+OpenROAD flow into build/flow, and `make model-test` runs the model bench's own tests.
+
 `make records` reruns the review records kept in records/ (the table above). They take longer than CI, about an
 hour on this machine with three of them side by side. `make layout` draws the CSA core into build/layout/csa.gds,
 and `make layout-png` redraws doc/csa_layout.png from it.
 
-The project needs these tools on PATH: ngspice 45 with XSPICE and vlnggen, Verilator, Magic, netgen and KLayout
-(through signoff), GNU make, a C++ compiler, and
+The project needs these tools on PATH: ngspice 45 with XSPICE and vlnggen, Verilator, Icarus, Yosys, OpenROAD with
+the stock flow in $FLOW_HOME, Magic, netgen and KLayout (through signoff), Python 3 with numpy, GNU make, a C++
+compiler, and
 `signoff`, the project's sign-off tool. signoff judges every row of the specification at the five locked corners and
 reports SIGNOFF PASS, OPEN or FAIL. Only SIGNOFF PASS is signed off; OPEN means that everything failing is on
 signoff/pending. The kit is SKY130 (sky130A) under $PDK_ROOT.

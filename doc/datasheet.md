@@ -47,7 +47,7 @@ model. The corners are the five locked ones:
 The runs are the crossing record (`make record-crossings`), which runs the benches of `make test` at these corners,
 and the records named in the text. The model bench fits the real-number model (model/topqcal_model.sv) to block
 simulations at charges other than 75,000 e- at each corner and compares its peak at 75,000 e- with the transistor
-channel's. Its figures here come from `signoff sim` of that bench at each corner before it joined `make test`.
+channel's. Its figures here come from `make test`.
 
 | Figure | tt | slow_cold | fast_hot | slow_cold_lowrc | fast_hot_highrc | Limit | Run |
 |---|---|---|---|---|---|---|---|
@@ -64,8 +64,8 @@ channel's. Its figures here come from `signoff sim` of that bench at each corner
 | CSA phase margin with 20 pF (deg) | 99.2 | 97.9 | 101.2 | 99.6 | 99.0 | at least 55 | loop bench |
 | CSA phase margin in reset with 20 pF (deg) | 90.4 | 87.5 | 91.7 | 90.6 | 90.2 | at least 55 | loop_reset bench |
 | Return to within 3 mV 25 us after full scale (mV left) | 57.5 | 66.5 | 42.2 | 23.9 | 84.7 | stretch, 3 | pulse bench |
-| Model peak for 75,000 e- (mV), model against the transistor channel | 150.4 (0.01%) | 136.8 (0.01%) | 164.0 (0.00%) | 163.5 (0.16%) | 137.3 (0.17%) | within 3% | model bench, model |
-| Model peaking time for 75,000 e- (us) | 2.08 | 2.23 | 1.90 | 1.62 | 2.60 | | model bench, model |
+| Model peak for 75,000 e- (mV), model against the transistor channel | 150.4 (0.03%) | 136.8 (0.02%) | 163.9 (0.04%) | 163.5 (0.16%) | 137.3 (0.17%) | within 3% | model bench, model |
+| Model peaking time for 75,000 e- (us) | 2.08 | 2.23 | 1.90 | 1.62 | 2.60 | 1.6 to 2.6, own row | model bench, model |
 
 Across 20 mismatch samples at tt the trimmed baseline lands 0.007 to 1.89 mV from vref (trim bench in `make
 test`). A supply step of 1 us from 1.8 V to either end of its range after calibration moves out by at most 4.1 mV
@@ -106,6 +106,15 @@ corner and leakage (`make record-enc-cdet`). The specification's 1000 e- applies
 | 20 | 5 | 728 | 716 | 726 | 626 | 821 |
 | 30 | 5 | 818 | 793 | 828 | 706 | 920 |
 | 40 | 5 | 919 | 880 | 941 | 795 | 1030 |
+
+### From the model
+
+The model records (`make record-model`) run the fitted model at each locked corner. Over 25 charges from 3,000 to
+150,000 e- its peak stays on a straight line (the model is linear and its clip, 1.00 to 1.20 V at out, is not
+reached), so the circuit's INL above is the figure to use. The calibration over 41 untrimmed offsets from -33.5 to
++33.5 LSB lands every offset inside the trim range within 0.52 to 0.53 LSB (2.04 to 2.32 mV) of vref, because the
+half cell is 0.47 LSB and the residual lies between -HALF_V and LSB_V - HALF_V. Offsets beyond the range end at
+code 0 or 63.
 
 ### Drawn core
 

@@ -142,6 +142,23 @@ These come from `signoff sim` runs on the extracted CSA unless marked as schemat
   wiring adds to C_f, and the typical peak fell from 299 to 285 mV. C_f went from 3.9 to 3.8 um square, and
   the pulse bench gives 296.6 mV at tt.
 
+## Model and logic
+
+- **The DAC step shrinks across the codes**, from 4.51 mV between codes 0 and 16 to 3.93 mV between 48 and 63 at
+  tt, because the output devices' V_DS changes with the baseline. A straight line over all codes put the model's
+  offset 2.9 mV off and slow_cold landed one code away. The model takes the offset at code 32 and the LSB from the
+  slope over codes 16 to 48, and lands on the channel's codes at all five corners.
+- **csa_out decays within the pulse window** (from 126 to 65 mV 27 us after 30,000 e- at tt), so out undershoots and
+  a fit of the tail alone does not give tau_d. The model's time constants come from a fit of the pulse from its start
+  to half height after the peak, held to the measured peaking time.
+- **The model's agreement is good by construction.** Its gain is the mean of the gain ratios at 30,000 and 120,000
+  e-, and 75,000 e- is their midpoint, so the smooth fall of the circuit's gain with charge (1.6% from 30,000 to
+  120,000 e- at tt) cancels. A line through the origin gave 0.71% at tt. The model's peaking time is 1.1 to 1.6%
+  longer than the circuit's. The model is linear, so its linearity record shows the clip and nothing of the
+  circuit's INL.
+- **Icarus 13** crashed on a conditional whose operand came from a genvar, and `$isunknown` on a concatenation
+  returned 1 for known values inside an always block. The bench uses if/else and a reduction XOR instead.
+
 ## Rate limit
 
 A full-scale pulse leaves the CSA about 0.6 V up, and only M_f's small excess current (0.06 to 0.2 nA on C_f in
