@@ -137,7 +137,7 @@ reports SIGNOFF PASS, OPEN or FAIL. Only SIGNOFF PASS is signed off; OPEN means 
 signoff/pending. The kit is SKY130 (sky130A) under $PDK_ROOT.
 
 CI (`.ci/run`) installs make and g++ if they are missing, builds from source and runs `make test`. A clean-clone run
-on this 8-core machine took 678 s, against the 30 minutes CI aims at.
+on this 8-core machine took 910 s, against the 30 minutes CI aims at.
 
 ## Layout of the repository
 
