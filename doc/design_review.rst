@@ -209,8 +209,8 @@ bench named, on the extracted CSA unless marked schematic.
      - blocks linearity
      - lvt input device, folding source near weak inversion, fold node at vdd - 0.17 V.
      - linearity bench at every corner and crossing
-     - 0.25 to 0.82% on the extracted CSA at all eleven corners, after a wider output cascode (XMp2) and a
-       higher fold node gave back the loop gain that the final shaper's load took at the top of the swing
+     - 0.25 to 0.82% on the extracted CSA at all eleven corners, after a wider output cascode (XMp2), with
+       XMp4 widened to hold the fold node at vdd - 0.17 V, gave back the loop gain that the final shaper's load took at the top of the swing
    * - D9
      - The CSA in reset had 16 to 34 degrees; other loops had no run.
      - risks every row

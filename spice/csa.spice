@@ -109,7 +109,7 @@ XCbf20 vdd vbp1f vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.5
 XMp3 vbn2r ibp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ copy of the diode current for the cascode gate
 XMn3 vbn2r vbn2r vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low W/L diode, vbn2 near 0.96 V, which balances the output sink's two V_DS against the input device's
 XMn4 vbp2r ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA copy for the PMOS cascode gate
-XMp4 vbp2r vbp2r vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low W/L diode, sets the fold node near vdd - 0.15 V, which shares the headroom between the folding source and the cascode
+XMp4 vbp2r vbp2r vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low W/L diode, sets the fold node near vdd - 0.17 V (measured at tt and slow_cold_lowrc); wider than before to make up for the wide XMp2's lower V_GS
 
 * BIAS FILTERS
 XRfn vbn2r vbn2 vss sky130_fd_pr__res_high_po_0p35 l=1003 $ 1 MOhm cascode-gate filters, their diodes' noise reached the input through the cascodes' gds
@@ -128,7 +128,7 @@ XMf mf1 vg in vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XMfc fb vg mf1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ self-cascode on the same gate holds M_f's V_DS near 3 U_T, so its current rises about 2% over the full swing where a lone L=20 device rose 16%; narrow, to keep its overlap coupling from fb onto vg small
 XMrst fb csa_rst rst_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset switch, minimum size for the least injection
 XRrst rst_mid in vss sky130_fd_pr__res_high_po_0p35 l=5015 $ 5 MOhm in series with the reset switch, so the CSA in reset sees a zero and not unity feedback at its crossover
-XCz rst_mid in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ C_z across the reset resistor puts the zero near 0.3 MHz, well under the 2 to 3 MHz crossover in reset; it floats outside reset and adds nothing to in
+XCz rst_mid in sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ C_z across the reset resistor puts the zero near 0.3 MHz, well under the 2.1 to 3.3 MHz crossover in reset; it floats outside reset and adds nothing to in
 
 * LEAKAGE LOOP
 XMs1 ns1 ibn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 150 nA for the nA chain; w=1 because narrower long devices fail the ss model check

@@ -136,7 +136,9 @@ These come from `signoff sim` runs on the extracted CSA unless marked as schemat
     wider starved the folding source and the channel gain fell by 7 to 30%, so these INL figures meant little;
   - a longer folding source (l=1.5 and 2) raised its saturation voltage and gave 2.91% and 3.29%;
   - a wider XMp2 (w=120 to 240) with XMp4 at w=8 to 10 gave 1.16 to 1.44% at the same gain.
-  XMp2 is now w=180 in 12 fingers and XMp4 w=10. On the extracted CSA INL is 0.82% at slow_cold_lowrc and
+  XMp2 is now w=180 in 12 fingers and XMp4 w=10, which holds the fold node at vdd - 0.17 V (1.538 V at
+  slow_cold_lowrc and 1.626 V at tt, schematic operating point) against the wide XMp2's lower V_GS, so the gain
+  comes from XMp2's lower saturation voltage and not from a higher fold node. On the extracted CSA INL is 0.82% at slow_cold_lowrc and
   0.25% at fast_hot_highrc.
 - **C_z pulled the gain down by 5%.** rst_mid now follows in, so the 0.86 fF between the fb and rst_mid
   wiring adds to C_f, and the typical peak fell from 299 to 285 mV. C_f went from 3.9 to 3.8 um square, and
