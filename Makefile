@@ -29,8 +29,9 @@ plots:
 # --x-initial-edge a rst_n that is low from time zero resets nothing until the
 # first clock edge.
 COSIM_DIR := build/cosim
-COSIM_LIB := $(COSIM_DIR)/trim_search_cosim.so
-COSIM_SOURCES := rtl/trim_search_cosim.sv rtl/trim_search.sv
+COSIM_LIB := $(COSIM_DIR)/topqcal_logic_cosim.so
+LOGIC_SOURCES := rtl/topqcal_logic.sv rtl/reset_wait.sv rtl/shaping_search.sv rtl/baseline_search.sv
+COSIM_SOURCES := rtl/topqcal_logic_cosim.sv $(LOGIC_SOURCES)
 CLEAN_DIRS += $(COSIM_DIR) build/logic build/flow
 
 .PHONY: cosim cosim-smoke logic-lint logic flow
@@ -40,10 +41,10 @@ cosim: $(COSIM_LIB)
 $(COSIM_LIB): $(COSIM_SOURCES) Makefile
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
-	ln -s ../../rtl/trim_search_cosim.sv $(COSIM_DIR)/trim_search_cosim.v
+	ln -s ../../rtl/topqcal_logic_cosim.sv $(COSIM_DIR)/topqcal_logic_cosim.v
 	cd $(COSIM_DIR) && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS \
-	  ngspice vlnggen -- -sv --x-initial-edge --top-module trim_search_cosim \
-	  trim_search_cosim.v ../../rtl/trim_search.sv > vlnggen.log 2>&1
+	  ngspice vlnggen -- -sv --x-initial-edge --top-module topqcal_logic_cosim \
+	  topqcal_logic_cosim.v $(addprefix ../../,$(LOGIC_SOURCES)) > vlnggen.log 2>&1
 	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "no $@ after vlnggen"; exit 1; }
 
 cosim-smoke: $(COSIM_LIB)
@@ -54,13 +55,13 @@ cosim-smoke: $(COSIM_LIB)
 logic:
 	SIGNOFF_DIR=build/logic benches/logic/run_logic.sh
 
-# trim_search through the stock OpenROAD flow on sky130_fd_sc_hd, in build/flow
+# topqcal_logic through the stock OpenROAD flow on sky130_fd_sc_hd, in build/flow
 flow:
 	flow/run_flow.sh
 
 logic-lint:
-	verilator --lint-only -Wall rtl/trim_search.sv
-	TMPDIR=/tmp yosys -q -p "read_slang rtl/trim_search.sv; synth -top trim_search; check -assert"
+	verilator --lint-only -Wall --top-module topqcal_logic_cosim $(COSIM_SOURCES)
+	TMPDIR=/tmp yosys -q -p "read_slang $(LOGIC_SOURCES); synth -top topqcal_logic; check -assert"
 
 # CLEAN
 .PHONY: clean

@@ -1,9 +1,9 @@
-export DESIGN_NAME = trim_search
-export DESIGN_NICKNAME = trim_search
+export DESIGN_NAME = topqcal_logic
+export DESIGN_NICKNAME = topqcal_logic
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(TOPQCAL_ROOT)/rtl/trim_search.sv
+export VERILOG_FILES = $(addprefix $(TOPQCAL_ROOT)/rtl/,topqcal_logic.sv reset_wait.sv shaping_search.sv baseline_search.sv)
 export SDC_FILE = $(TOPQCAL_ROOT)/flow/constraint.sdc
 
 # TIMING CORNERS

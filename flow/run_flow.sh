@@ -19,7 +19,7 @@ done
 
 # WORK AREA
 work=$(realpath -m "${FLOW_WORK:-build/flow}")
-design=trim_search
+design=topqcal_logic
 platform=sky130hd
 results=$work/results/$platform/$design/base
 logs=$work/logs/$platform/$design/base

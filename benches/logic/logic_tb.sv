@@ -8,8 +8,10 @@ package logic_bench_values;
   localparam real HalfV = 1.6e-3;           // exactly half an LSB, so the residual window is centred
   localparam real OutMaxV = 1.1;
   localparam real PulsePeakNs = 2_000.0;    // CR-RC peaking time
+  localparam real TauNominalS = 10e-6;      // replica time constant at code 6
   localparam int  DoneEdge = 23;            // rising edge after release that raises done
-  localparam int  HoldEdges = 12;           // edges watched after done
+  localparam int  ShapingEdge = 12;         // rising edge after release that decides the last tcode bit
+  localparam int  HoldEdges = 40;           // edges watched after done, more than a turn of the cycle counter
   localparam int  LimitCycles = 1_200;      // every case must finish within this many cycles
 endpackage
 
@@ -24,7 +26,15 @@ module logic_case
   parameter real   REASSERT_NS = 0.0,       // second reset, none at 0
   parameter real   RERELEASE_NS = 0.0,
   parameter int    PULSE_EDGE = 0,          // pulse peaks at the falling edge after this edge, none at 0
-  parameter real   PULSE_V = 0.0
+  parameter real   PULSE_V = 0.0,
+  parameter real   TAU_POSITION = 6.5,      // replica target, as the code whose time constant meets it at CORNER 1
+  parameter real   TAU_CORNER = 1.0,
+  parameter int    TCMP_STUCK = -1,         // tcmp held at 0 or 1, the replica model at -1
+  parameter int    TCODE = -1,              // tcode the case is placed for, checked against the model's
+  parameter bit    TSEL_START = 1'b0,
+  parameter real   TSEL_TOGGLE_NS = 0.0,    // tsel inverted at each of these times, none at 0
+  parameter real   TSEL_TOGGLE2_NS = 0.0,
+  parameter real   TSEL_TOGGLE3_NS = 0.0
 ) (
   input  logic clk,
   output logic finished,
@@ -32,17 +42,23 @@ module logic_case
 );
 
   logic       rst_n;
+  logic       tsel;
   logic       comp;
+  logic       tcmp;
+  logic       replica_tcmp;
   logic       cmp_en;
+  logic       tau_en;
   logic       csa_rst;
   logic       done;
+  logic       tsel_q;
   logic [5:0] trim;
+  logic [3:0] tcode;
   real        vref = VrefV;
   real        signal = 0.0;
   real        out;
 
-  trim_search logic_under_test (
-    .clk, .rst_n, .comp, .trim, .cmp_en, .csa_rst, .done
+  topqcal_logic logic_under_test (
+    .clk, .rst_n, .tsel, .comp, .tcmp, .trim, .tcode, .tsel_q, .cmp_en, .tau_en, .csa_rst, .done
   );
 
   baseline_model #(
@@ -50,6 +66,16 @@ module logic_case
   ) model (
     .clk, .trim, .half_en(done), .cmp_en, .vref, .signal, .out, .comp
   );
+
+  localparam real TargetS = TauNominalS * (0.76 + 0.04 * TAU_POSITION) / (0.76 + 0.04 * 6.0);
+
+  tautrim_model #(
+    .TAU_NOMINAL_S(TauNominalS), .CORNER(TAU_CORNER), .TARGET_S(TargetS)
+  ) replica (
+    .clk, .tau_en, .tcode, .tcmp(replica_tcmp)
+  );
+
+  assign tcmp = TCMP_STUCK < 0 ? replica_tcmp : TCMP_STUCK != 0;
 
   // EXPECTED CODE
   function automatic real magnitude(real value);
@@ -67,14 +93,38 @@ module logic_case
     return best;
   endfunction
 
+  // The search must land on the highest code whose time constant is still below the target, or on 0.
+  function automatic real replica_tau(int code);
+    return TauNominalS * TAU_CORNER * (0.76 + 0.04 * code) / (0.76 + 0.04 * 6.0);
+  endfunction
+
+  function automatic int shaping_code();
+    int best = 0;
+    if (TCMP_STUCK >= 0) return TCMP_STUCK != 0 ? 15 : 0;
+    for (int code = 1; code < 16; code++)
+      if (replica_tau(code) < TargetS) best = code;
+    return best;
+  endfunction
+
+  // tcode after a given edge: the bits decided so far, then the next trial bit
+  function automatic logic [3:0] tcode_after(int edge_count, logic [3:0] final_code);
+    int decided;
+    decided = edge_count < 6 ? 0 : edge_count < 8 ? 1 : edge_count < 10 ? 2 : edge_count < ShapingEdge ? 3 : 4;
+    return (final_code & (4'b1111 << (4 - decided))) | (4'b1000 >> decided);
+  endfunction
+
   localparam real FinalReleaseNs = REASSERT_NS > 0.0 ? RERELEASE_NS : RELEASE_NS;
 
   string label;
   int    errors = 0;
   string first_error = "";
   int    expected;
+  int    expected_tcode;
   bit    clipped;
   int    pulse_bit;
+  bit    tcode_frozen = 1'b0;
+  int    charges = 0;
+  logic  mode_at_release;
 
   task automatic fail(string what);
     if (errors == 0) first_error = what;
@@ -83,13 +133,16 @@ module logic_case
 
   // The reduction XOR tests for x because $isunknown of a concatenation can misread in Icarus 13.
   function automatic bit outputs_unknown();
-    return (^{trim, cmp_en, csa_rst, done}) === 1'bx;
+    return (^{trim, tcode, tsel_q, cmp_en, tau_en, csa_rst, done}) === 1'bx;
   endfunction
 
   initial begin
     if (INDEX < 0) label = NAME;
     else label = $sformatf("%s_%0d", NAME, INDEX);
     expected = nearest_code();
+    expected_tcode = shaping_code();
+    if (TCODE >= 0 && expected_tcode != TCODE)
+      fail($sformatf("case placed for tcode %0d, but the replica gives %0d", TCODE, expected_tcode));
     clipped = magnitude(residual(expected)) > LsbV / 2.0;
     pulse_bit = (PULSE_EDGE >= 17 && PULSE_EDGE <= 22) ? 22 - PULSE_EDGE : -1;
   end
@@ -106,16 +159,37 @@ module logic_case
     end
   end
 
+  // MODE STIMULUS
+  initial begin
+    tsel = TSEL_START;
+    if (TSEL_TOGGLE_NS > 0.0) #(TSEL_TOGGLE_NS - $realtime) tsel = ~tsel;
+    if (TSEL_TOGGLE2_NS > 0.0) #(TSEL_TOGGLE2_NS - $realtime) tsel = ~tsel;
+    if (TSEL_TOGGLE3_NS > 0.0) #(TSEL_TOGGLE3_NS - $realtime) tsel = ~tsel;
+  end
+
   // RESET VALUES WHILE RST_N IS LOW
   task automatic expect_reset_values(string when);
     if (outputs_unknown()) fail({"unknown output in reset ", when});
-    else if (trim !== 6'd32 || cmp_en !== 1'b0 || csa_rst !== 1'b1 || done !== 1'b0)
-      fail($sformatf("reset values wrong %s (trim %0d cmp_en %b csa_rst %b done %b)",
-                     when, trim, cmp_en, csa_rst, done));
+    else if (trim !== 6'd32 || tcode !== 4'd8 || cmp_en !== 1'b0 || tau_en !== 1'b0 || csa_rst !== 1'b1
+             || done !== 1'b0 || tsel_q !== tsel)
+      fail($sformatf("reset values wrong %s (trim %0d tcode %0d tsel_q %b tsel %b cmp_en %b tau_en %b csa_rst %b done %b)",
+                     when, trim, tcode, tsel_q, tsel, cmp_en, tau_en, csa_rst, done));
   endtask
 
   always @(negedge rst_n) #1 if (rst_n === 1'b0) expect_reset_values("after rst_n falls");
   always @(posedge clk) #1 if (rst_n === 1'b0 && $realtime > 1_000) expect_reset_values("at a clock edge");
+
+  // MODE LATCH
+  // tsel_q follows tsel while rst_n is low and must not move while it is high. No stimulus changes tsel
+  // on a release.
+  always @(posedge rst_n) mode_at_release = tsel;
+  always @(tsel)
+    if (rst_n === 1'b0) #1 if (tsel_q !== tsel) fail($sformatf("tsel_q %b does not follow tsel in reset", tsel_q));
+  always @(tsel_q) if (rst_n === 1'b1) fail($sformatf("tsel_q moved to %b while rst_n is high", tsel_q));
+
+  // FROZEN SHAPING CODE AND REPLICA CHARGES
+  always @(tcode) if (tcode_frozen) fail($sformatf("tcode moved to %0d after edge 11", tcode));
+  always @(posedge tau_en) if ($realtime > FinalReleaseNs) charges++;
 
   // DETECTOR PULSE
   // The sample grid is shifted by 5 ns from the clock so that no update coincides with a comparator edge.
@@ -152,6 +226,16 @@ module logic_case
         fail($sformatf("done %b after edge %0d", done, edge_count));
       if (edge_count <= 17 && trim !== 6'd32)
         fail($sformatf("trim %0d before the search, edge %0d", trim, edge_count));
+      if (tsel_q !== mode_at_release)
+        fail($sformatf("tsel_q %b after edge %0d, tsel was %b at release", tsel_q, edge_count, mode_at_release));
+
+      // The replica charges in cycles 4, 6, 8 and 10, and each following edge decides one tcode bit.
+      if (tau_en !== (edge_count >= 5 && edge_count <= 11 && edge_count % 2 == 1))
+        fail($sformatf("tau_en %b after edge %0d", tau_en, edge_count));
+      if (tcode !== tcode_after(edge_count, expected_tcode[3:0]))
+        fail($sformatf("tcode %0d after edge %0d, expected %0d (final %0d)",
+                       tcode, edge_count, tcode_after(edge_count, expected_tcode[3:0]), expected_tcode));
+      if (edge_count == ShapingEdge) tcode_frozen = 1'b1;
 
       if (edge_count == DoneEdge) begin
         code = trim;
@@ -176,6 +260,8 @@ module logic_case
         fail($sformatf("code moved to %0d after done, edge %0d", trim, edge_count));
     end
 
+    if (charges != 4) fail($sformatf("tau_en rose %0d times after release", charges));
+
     failed = errors > 0;
     finished = 1'b1;
     if (errors > 0) $display("FAIL %s: %s (%0d checks failed)", label, first_error, errors);
@@ -197,9 +283,21 @@ module logic_tb;
     return (position - 32.0) * LsbV + HalfV + comp_offset;
   endfunction
 
+  // Time in a cycle of a case released at 25 us, whose cycle 0 starts at 30 us
+  function automatic real in_cycle(int cycle, real after_ns);
+    return FirstRiseNs + (cycle + 1) * PeriodNs + after_ns;
+  endfunction
+
   localparam int Sweeps = 3 * 64;
   localparam int Others = 21;
-  localparam int Cases = Sweeps + Others;
+  localparam int ShapingSweeps = 16 + 2 * 15;
+  localparam int ShapingOthers = 6;
+  localparam int ModeCases = 6;
+  localparam int ResetCases = 3;
+  localparam int Shaping = Sweeps + Others;
+  localparam int Mode = Shaping + ShapingSweeps + ShapingOthers;
+  localparam int Reset = Mode + ModeCases;
+  localparam int Cases = Reset + ResetCases;
 
   logic clk = 1'b0;
   logic [Cases-1:0] finished;
@@ -268,6 +366,72 @@ module logic_tb;
     pulse_after_done (.clk, .finished(finished[Sweeps + 19]), .failed(failed[Sweeps + 19]));
   logic_case #(.NAME("pulse_clipped_on_msb"), .OFFSET_V(offset_for(20.0, 0.0)), .PULSE_EDGE(17), .PULSE_V(1.0))
     pulse_clipped_on_msb (.clk, .finished(finished[Sweeps + 20]), .failed(failed[Sweeps + 20]));
+
+  // EVERY SHAPING CODE AND BOTH SIDES OF EVERY CODE BOUNDARY
+  // The target sits half a code above the code's time constant, or 0.005 code either side of it.
+  for (genvar code = 0; code < 16; code++) begin : shaping_sweep
+    logic_case #(.NAME("shaping_code"), .INDEX(code), .OFFSET_V(offset_for(30.0, 0.0)),
+                 .TAU_POSITION(code + 0.5), .TCODE(code))
+      centred (.clk, .finished(finished[Shaping + code]), .failed(failed[Shaping + code]));
+  end
+  for (genvar code = 1; code < 16; code++) begin : shaping_boundary
+    logic_case #(.NAME("shaping_just_below_code"), .INDEX(code), .OFFSET_V(offset_for(30.0, 0.0)),
+                 .TAU_POSITION(code - 0.005), .TCODE(code - 1))
+      below (.clk, .finished(finished[Shaping + 14 + 2 * code]), .failed(failed[Shaping + 14 + 2 * code]));
+    logic_case #(.NAME("shaping_just_above_code"), .INDEX(code), .OFFSET_V(offset_for(30.0, 0.0)),
+                 .TAU_POSITION(code + 0.005), .TCODE(code))
+      above (.clk, .finished(finished[Shaping + 15 + 2 * code]), .failed(failed[Shaping + 15 + 2 * code]));
+  end
+
+  // SHAPING COMPARATOR SENSE AND RANGE
+  // A replica that is always too fast must end at 15 and one that is always too slow at 0. A corner
+  // beyond either end of the range clips there.
+  localparam int ShapingOther = Shaping + ShapingSweeps;
+  logic_case #(.NAME("shaping_tcmp_stuck_high"), .OFFSET_V(offset_for(33.0, 0.0)), .TCMP_STUCK(1), .TCODE(15))
+    shaping_tcmp_stuck_high (.clk, .finished(finished[ShapingOther + 0]), .failed(failed[ShapingOther + 0]));
+  logic_case #(.NAME("shaping_tcmp_stuck_low"), .OFFSET_V(offset_for(33.0, 0.0)), .TCMP_STUCK(0), .TCODE(0))
+    shaping_tcmp_stuck_low (.clk, .finished(finished[ShapingOther + 1]), .failed(failed[ShapingOther + 1]));
+  logic_case #(.NAME("shaping_clip_slow_corner"), .OFFSET_V(offset_for(18.6, 0.0)), .TAU_CORNER(1.45), .TCODE(0))
+    shaping_clip_slow_corner (.clk, .finished(finished[ShapingOther + 2]), .failed(failed[ShapingOther + 2]));
+  logic_case #(.NAME("shaping_clip_fast_corner"), .OFFSET_V(offset_for(47.2, 0.0)), .TAU_CORNER(0.70), .TCODE(15))
+    shaping_clip_fast_corner (.clk, .finished(finished[ShapingOther + 3]), .failed(failed[ShapingOther + 3]));
+  logic_case #(.NAME("shaping_slow_corner"), .OFFSET_V(offset_for(22.1, 0.0)), .TAU_CORNER(1.15), .TCODE(3))
+    shaping_slow_corner (.clk, .finished(finished[ShapingOther + 4]), .failed(failed[ShapingOther + 4]));
+  logic_case #(.NAME("shaping_fast_corner"), .OFFSET_V(offset_for(39.9, 0.0)), .TAU_CORNER(0.87), .TCODE(10))
+    shaping_fast_corner (.clk, .finished(finished[ShapingOther + 5]), .failed(failed[ShapingOther + 5]));
+
+  // MODE CHANGES
+  // tsel moves before, during and after the searches. tsel_q must hold the level latched in reset until
+  // rst_n is low again, and then follow tsel at once.
+  logic_case #(.NAME("tsel_high_throughout"), .OFFSET_V(offset_for(35.4, 0.0)), .TSEL_START(1'b1))
+    tsel_high_throughout (.clk, .finished(finished[Mode + 0]), .failed(failed[Mode + 0]));
+  logic_case #(.NAME("tsel_rises_in_reset"), .OFFSET_V(offset_for(14.7, 0.0)), .TSEL_TOGGLE_NS(15_000.0))
+    tsel_rises_in_reset (.clk, .finished(finished[Mode + 1]), .failed(failed[Mode + 1]));
+  logic_case #(.NAME("tsel_moves_in_csa_wait"), .OFFSET_V(offset_for(29.3, 0.0)),
+               .TSEL_TOGGLE_NS(in_cycle(2, 5_000.0)))
+    tsel_moves_in_csa_wait (.clk, .finished(finished[Mode + 2]), .failed(failed[Mode + 2]));
+  logic_case #(.NAME("tsel_moves_in_shaping_search"), .OFFSET_V(offset_for(44.0, 0.0)), .TSEL_START(1'b1),
+               .TSEL_TOGGLE_NS(in_cycle(6, 5_000.0)), .TSEL_TOGGLE2_NS(in_cycle(9, 15_000.0)))
+    tsel_moves_in_shaping_search (.clk, .finished(finished[Mode + 3]), .failed(failed[Mode + 3]));
+  logic_case #(.NAME("tsel_moves_in_baseline_search"), .OFFSET_V(offset_for(7.3, 0.0)),
+               .TSEL_TOGGLE_NS(in_cycle(19, 12_000.0)))
+    tsel_moves_in_baseline_search (.clk, .finished(finished[Mode + 4]), .failed(failed[Mode + 4]));
+  logic_case #(.NAME("tsel_moves_after_done_then_reset"), .OFFSET_V(offset_for(52.8, 0.0)), .TSEL_START(1'b1),
+               .TSEL_TOGGLE_NS(in_cycle(26, 4_000.0)), .REASSERT_NS(in_cycle(30, 3_000.0)),
+               .TSEL_TOGGLE2_NS(in_cycle(31, 5_000.0)), .RERELEASE_NS(in_cycle(33, 1.0)),
+               .TSEL_TOGGLE3_NS(in_cycle(40, 15_000.0)))
+    tsel_moves_after_done_then_reset (.clk, .finished(finished[Mode + 5]), .failed(failed[Mode + 5]));
+
+  // RESET DURING THE SEARCHES
+  logic_case #(.NAME("reset_again_while_replica_charges"), .OFFSET_V(offset_for(23.6, 0.0)), .TAU_POSITION(11.5),
+               .REASSERT_NS(in_cycle(6, 5_000.0)), .RERELEASE_NS(in_cycle(9, 15_000.0)))
+    reset_again_while_replica_charges (.clk, .finished(finished[Reset + 0]), .failed(failed[Reset + 0]));
+  logic_case #(.NAME("reset_again_after_shaping_decision"), .OFFSET_V(offset_for(40.2, 0.0)), .TAU_POSITION(2.5),
+               .REASSERT_NS(in_cycle(7, 15_000.0)), .RERELEASE_NS(in_cycle(12, -1.0)))
+    reset_again_after_shaping_decision (.clk, .finished(finished[Reset + 1]), .failed(failed[Reset + 1]));
+  logic_case #(.NAME("reset_again_late_in_baseline_search"), .OFFSET_V(offset_for(61.4, 0.0)),
+               .TAU_POSITION(9.5), .REASSERT_NS(in_cycle(21, 15_000.0)), .RERELEASE_NS(in_cycle(25, 10_000.0)))
+    reset_again_late_in_baseline_search (.clk, .finished(finished[Reset + 2]), .failed(failed[Reset + 2]));
 
   // TALLY
   initial begin

@@ -5,43 +5,53 @@ module reset_tb;
   localparam int  RunEdges = 40;           // edges watched after each release, past done
   localparam int  ReportLimit = 10;
 
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       comp = 1'b0;
-  logic [5:0] trim;
-  logic       cmp_en;
-  logic       csa_rst;
-  logic       done;
-  logic [7:0] lfsr = 8'hA5;
-  int         unknown_outputs = 0;
-  int         samples = 0;
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic        tsel = 1'b0;
+  logic        comp = 1'b0;
+  logic        tcmp = 1'b0;
+  logic [5:0]  trim;
+  logic [3:0]  tcode;
+  logic        tsel_q;
+  logic        cmp_en;
+  logic        tau_en;
+  logic        csa_rst;
+  logic        done;
+  logic [15:0] lfsr = 16'hACE1;
+  int          unknown_outputs = 0;
+  int          samples = 0;
 
-  trim_search logic_under_test (
-    .clk, .rst_n, .comp, .trim, .cmp_en, .csa_rst, .done
+  topqcal_logic logic_under_test (
+    .clk, .rst_n, .tsel, .comp, .tcmp, .trim, .tcode, .tsel_q, .cmp_en, .tau_en, .csa_rst, .done
   );
 
   always #(PeriodNs / 2.0) clk = ~clk;
 
-  // COMPARATOR STIMULUS
+  // COMPARATOR AND MODE STIMULUS
+  // Both comparators decide on the falling edge. tsel moves a quarter period later, so that it also
+  // changes while rst_n is low and while the clock is low.
   always @(negedge clk) begin
-    lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
+    lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
     comp <= lfsr[0];
+    tcmp <= lfsr[7];
   end
+
+  always @(negedge clk) #(PeriodNs / 4.0) tsel <= lfsr[12];
 
   // OUTPUT CHECK
   task automatic check_outputs(string when);
-    logic [8:0] outputs;
-    int         unknown_bits;
+    logic [14:0] outputs;
+    int          unknown_bits;
 
-    outputs = {trim, cmp_en, csa_rst, done};
+    outputs = {trim, tcode, tsel_q, cmp_en, tau_en, csa_rst, done};
     unknown_bits = 0;
     foreach (outputs[bit_index])
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_bits++;
     samples++;
     if (unknown_bits > 0) begin
       if (unknown_outputs < ReportLimit)
-        $display("UNKNOWN %s at %0d ns: trim %b cmp_en %b csa_rst %b done %b",
-                 when, $time, trim, cmp_en, csa_rst, done);
+        $display("UNKNOWN %s at %0d ns: trim %b tcode %b tsel_q %b cmp_en %b tau_en %b csa_rst %b done %b",
+                 when, $time, trim, tcode, tsel_q, cmp_en, tau_en, csa_rst, done);
       unknown_outputs += unknown_bits;
     end
   endtask

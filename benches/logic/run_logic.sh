@@ -15,17 +15,20 @@ for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || die "$tool is not on PATH"
 done
 
-model_files=("$root/model/baseline_model.sv" "$root/model/pulse_model.sv" "$root/model/topqcal_model.sv")
-for file in "$root/rtl/trim_search.sv" "${model_files[@]}"; do
+logic_files=("$root/rtl/topqcal_logic.sv" "$root/rtl/reset_wait.sv" "$root/rtl/shaping_search.sv"
+  "$root/rtl/baseline_search.sv")
+model_files=("$root/model/baseline_model.sv" "$root/model/tautrim_model.sv" "$root/model/pulse_model.sv"
+  "$root/model/topqcal_model.sv")
+for file in "${logic_files[@]}" "${model_files[@]}"; do
   [ -f "$file" ] || die "missing $file"
 done
 
 # COMPILE
 iverilog -g2012 -s logic_tb -o "$work/logic_tb.vvp" \
-  "$root/rtl/trim_search.sv" "${model_files[@]}" "$root/benches/logic/logic_tb.sv" \
+  "${logic_files[@]}" "${model_files[@]}" "$root/benches/logic/logic_tb.sv" \
   >"$work/logic_compile.log" 2>&1 || { cat "$work/logic_compile.log" >&2; die "logic_tb does not compile"; }
 iverilog -g2012 -s reset_tb -o "$work/reset_tb.vvp" \
-  "$root/rtl/trim_search.sv" "$root/benches/logic/reset_tb.sv" \
+  "${logic_files[@]}" "$root/benches/logic/reset_tb.sv" \
   >"$work/reset_compile.log" 2>&1 || { cat "$work/reset_compile.log" >&2; die "reset_tb does not compile"; }
 
 # SIMULATE

@@ -27,7 +27,7 @@ comparator finds the shaper baseline on the 0.6 V reference. A threshold-voltage
                           |                              | NOR latch |              |
                           |                              +-----+-----+              |
                           |                                    |            +-------+------+
-                          +------------------------------------+----------->| trim_search  |<- clk, rst_n
+                          +------------------------------------+----------->| topqcal_logic|<- clk, rst_n
                                                                             | (SV, d_cosim)|-> done
                                                                             +--------------+
 ```
@@ -64,7 +64,7 @@ two worst crossings of passives against transistors.
 Across the six other crossings (ss and ff at 1.71 V, ss hot with high R and C, tt with high and low R and C, ss
 cold at 1.71 V) the same record gives peaking 1.61 to 2.58 us, INL at most 0.82%, ENC 568 to 706 e-, baseline error
 at most 1.92 mV, phase margin 97.9 to 101.5 degrees and 87.5 to 91.8 degrees in reset. The real-number model (model/), the search logic's
-self-checking bench and Icarus reset test (benches/logic/) and the OpenROAD flow of trim_search (flow/) are command
+self-checking bench and Icarus reset test (benches/logic/) and the OpenROAD flow of topqcal_logic (flow/) are command
 benches of `make test`; their figures, with the ENC against detector capacitance, are in the datasheet
 (doc/datasheet.md). Stretch rows gate nothing and are printed as measured.
 
@@ -111,9 +111,10 @@ ImageMagick, from the pulse runs of `make test` and a channel run at tt on this 
 | rst_n | digital in | low during power-up | resets the CSA and starts the search |
 | done | digital out | high after the search | code frozen, comparator off, half-LSB cell on |
 
-The SPICE top `spice/topqcal.spice` holds the analog blocks. trim_search (`rtl/trim_search.sv`) owns rst_n and done and
-drives trim[5:0], cmp_en, csa_rst and done into it; comp comes back. The benches run the logic through ngspice's
-d_cosim with a library built by Verilator (`ngspice vlnggen`).
+The SPICE top `spice/topqcal.spice` holds the analog blocks. topqcal_logic (`rtl/topqcal_logic.sv`, with one file in
+rtl/ for the reset and wait, the shaping-time search and the baseline search) owns rst_n, tsel and done and drives
+trim[5:0], tcode[3:0], tsel_q, cmp_en, tau_en, csa_rst and done into it; comp and tcmp come back. The benches run the
+logic through ngspice's d_cosim with a library built by Verilator (`ngspice vlnggen`).
 
 ## Use
 
@@ -122,7 +123,7 @@ Two commands, from the repository root:
     make channel    # the whole channel at typical: supply ramp, trim, then a 150,000 electron pulse
     make test       # signoff run on every configuration in signoff/, then the pending list
 
-`make logic` runs the search logic's bench and reset test in Icarus, `make flow` takes trim_search through the
+`make logic` runs the search logic's bench and reset test in Icarus, `make flow` takes topqcal_logic through the
 OpenROAD flow into build/flow, and `make model-test` runs the model bench's own tests.
 
 `make records` reruns the review records kept in records/ (the table above). They take longer than CI, about an
@@ -144,7 +145,7 @@ on this 8-core machine took 910 s, against the 30 minutes CI aims at.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the channel top |
-| rtl/ | trim_search and its d_cosim wrapper |
+| rtl/ | topqcal_logic, its modules and its d_cosim wrapper |
 | layout/ | the Magic Tcl script that draws the CSA core, and the script of its plot |
 | benches/ | ngspice decks: one for each row, and the record decks |
 | signoff/ | the configuration, the locked limits and the pending list |
@@ -152,4 +153,4 @@ on this 8-core machine took 910 s, against the 30 minutes CI aims at.
 | tests/ | planted faults (tests/faults) and the project's own test inputs (tests/cases) |
 | doc/ | datasheet, design review table, design notes and plots |
 | model/ | the real-number SystemVerilog model of the channel and its bench |
-| flow/ | the OpenROAD flow script of trim_search |
+| flow/ | the OpenROAD flow script of topqcal_logic |
