@@ -1,3 +1,5 @@
+* Logic outputs after calibration, through the logic's output resistance: baseline trim at mid code with the
+* half-unit cell on and the comparators off.
 Vlow low 0 0
 Vhigh high 0 {vdd}
 Rclk low clk 1k
@@ -10,3 +12,5 @@ Rt0 low trim0 1k
 Rce low cmp_en 1k
 Rcr low csa_rst 1k
 Rdn high done 1k
+Rte low tau_en 1k
+.include benches/code_lines.spice

@@ -2,7 +2,7 @@ comparator on the real out network: trip point, kick on out and vref, hold, at 5
 
 * Gear and tight tolerances: the latch decides in under a nanosecond, and looser steps gave a false 1 mV offset.
 .option method=gear reltol=1e-4 trtol=1
-.param clk_edge=5n
+.param clk_edge=5n tcode=6 tsel=0
 .param vout=0.6
 .param tperiod=20u
 .param tramp=60u
@@ -19,13 +19,14 @@ Vdd vdd 0 {vdd}
 Vcsa csa_source 0 0.66
 Rcsa csa_source csa_out 100k
 Vservo servo_ref 0 0.6
-Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref
+Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp ib_tau vtref
 Xlp ibp_csa ibp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 Xln ibn_csa ibn_csa 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xshp vdd 0 csa_out out servo_ref cmp_en ib_shp shaper
+Xshp vdd 0 csa_out out servo_ref cmp_en ib_shp tcode3 tcode2 tcode1 tcode0 tsel_q shaper
 Xdac vdd 0 out ib_dac high low low low low low low trimdac
 Vhigh high 0 {vdd}
 Vlow low 0 0
+.include benches/code_lines.spice
 Cw_out out 0 40f
 Cadc out 0 2p
 

@@ -1,5 +1,5 @@
 two 150,000 electron pulses 100 us apart against a single one, from the operating point
-.param qe=150000
+.param qe=150000 tcode=6 tsel=0
 .include spice/topqcal.spice
 
 * SUPPLY AND DETECTOR
@@ -17,7 +17,8 @@ Cadc out 0 2p
 * After calibration: mid code, half-unit cell on, comparator off, through the logic's output resistance.
 .include benches/calibrated_logic.spice
 
-Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done
++ tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal
 
 .control
 set num_threads=1

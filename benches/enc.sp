@@ -1,5 +1,5 @@
 equivalent noise charge: an estimate from .noise, with the gain from a short transient at the same corner
-.param qe=15000 cdet=20p ileak=1n
+.param qe=15000 cdet=20p ileak=1n tcode=6 tsel=0
 .csparam qe={qe}
 .include spice/topqcal.spice
 
@@ -20,10 +20,10 @@ Rref vref_source vref 5k
 Cadc out 0 2p
 
 * LOGIC STATE
-* After calibration: mid code, half-unit cell on, comparator off, through the logic's output resistance.
 .include benches/calibrated_logic.spice
 
-Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done
++ tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal
 
 .control
 set num_threads=1

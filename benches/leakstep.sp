@@ -1,5 +1,5 @@
 leakage loop step response: the detector leakage steps by a small fraction from the operating point
-.param dleak=20p
+.param dleak=20p tcode=6 tsel=0
 .csparam dleak={dleak}
 .include spice/topqcal.spice
 
@@ -17,7 +17,8 @@ Cadc out 0 2p
 * After calibration: mid code, half-unit cell on, comparator off, through the logic's output resistance.
 .include benches/calibrated_logic.spice
 
-Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done
++ tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 peak linearity over six charges from 3,000 to 150,000 electrons, least-squares line, from the operating point
-.param qe=150000
+.param qe=150000 tcode=6 tsel=0
 .csparam qe={qe}
 .include spice/topqcal.spice
 
@@ -15,10 +15,10 @@ Rref vref_source vref 5k
 Cadc out 0 2p
 
 * LOGIC STATE
-* After calibration: mid code, half-unit cell on, comparator off, through the logic's output resistance.
 .include benches/calibrated_logic.spice
 
-Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done
++ tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 CSA loop gain and phase margin with the 20 pF detector, by double injection at the break between csa_out and fb
-.param vac=1 iac=0 shift=0
+.param vac=1 iac=0 shift=0 tcode=6 tsel=0
 
 * SUPPLY AND DETECTOR
 Vsupply vdd 0 {vdd}
@@ -9,11 +9,11 @@ Ileak in 0 1n
 * BLOCKS
 * Wired as in the channel top, except that the CSA's output and its feedback network meet through the probe.
 * shift moves csa_out by a DC offset on the probe, so the loop can be read at other output levels.
-Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref
+Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp ib_tau vtref
 Xcsa vdd 0 in x y csa_rst ibp_csa ibn_csa csa
 Vprobe y x DC {-shift} AC {vac}
 Iprobe 0 x DC 0 AC {iac}
-Xshp vdd 0 x out vref cmp_en ib_shp shaper
+Xshp vdd 0 x out vref cmp_en ib_shp tcode3 tcode2 tcode1 tcode0 tsel_q shaper
 Xdac vdd 0 out ib_dac trim5 trim4 trim3 trim2 trim1 trim0 done trimdac
 Xcmp vdd 0 out vref clk cmp_en comp ib_cmp comparator
 Cw_csa_out x 0 30f

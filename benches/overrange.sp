@@ -1,5 +1,5 @@
 over-range recovery: a pulse of qe electrons, then a 15,000 electron probe at tprobe, against the probe alone
-.param qe=300000 tprobe=2m
+.param qe=300000 tprobe=2m tcode=6 tsel=0
 .csparam tprobe={tprobe}
 .include spice/topqcal.spice
 
@@ -19,7 +19,8 @@ Cadc out 0 2p
 * After calibration: mid code, half-unit cell on, comparator off, through the logic's output resistance.
 .include benches/calibrated_logic.spice
 
-Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done
++ tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 whole channel for 4 ms from a supply ramp: calibration, CSA settling and a 150,000 electron pulse at 3.5 ms
-.param ramp=10u qe=150000 trst=20u tpulse=3.5m
+.param ramp=10u qe=150000 trst=20u tpulse=3.5m tsel=0
 .csparam tpulse={tpulse}
 .csparam supply={vdd}
 .csparam trst={trst}
@@ -21,12 +21,15 @@ Vclk clk_source 0 PULSE(0 {vdd} 10u 10n 10n 9.99u 20u)
 Rclk clk_source clk 1k
 Vrst rst_source 0 PWL(0 0 {trst} 0 {trst+10n} {vdd})
 Rrst rst_source rst_n 1k
+Vtsel tsel_source 0 {vdd*tsel}
+Rtsel tsel_source tsel 1k
 Crst rst_n 0 5f
 Cadc out 0 2p
 
 * CHANNEL
 .include spice/topqcal.spice
-Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal
+Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done
++ tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal
 
 * SEARCH LOGIC
 * trim_search through d_cosim, with its bridges and output resistances

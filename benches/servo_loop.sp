@@ -1,5 +1,5 @@
 baseline servo loop gain and phase margin, by double injection between the replica output and the OTA input
-.param vac=1 iac=0 search=0
+.param vac=1 iac=0 search=0 tcode=6 tsel=0
 
 * SUPPLY AND DETECTOR
 Vsupply vdd 0 {vdd}
@@ -9,9 +9,9 @@ Ileak in 0 1n
 * BLOCKS
 * Wired as in the channel top. The shaper is assembled from its own three subcircuits, as the shaper cell
 * does it, except that the replica output and the servo's sense input meet through the probe.
-Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref
+Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp ib_tau vtref
 Xcsa vdd 0 in csa_out csa_out csa_rst ibp_csa ibn_csa csa
-Xpath vdd 0 csa_out out vb cmp_en ib_shp shaper_path
+Xpath vdd 0 csa_out out vb cmp_en ib_shp tcode3 tcode2 tcode1 tcode0 tsel_q shaper_path
 Xrep vdd 0 vb x ib_shp shaper_replica
 Vprobe y x DC 0 AC {vac}
 Iprobe 0 x DC 0 AC {iac}
@@ -25,9 +25,9 @@ Cadc out 0 2p
 * PRODUCT CELL
 * The shaper cell as built, on its own copy of the reference, so that the v_b of the assembly above can be
 * checked against the cell's. Its csa_out is held near the CSA's resting level, which v_b does not depend on.
-Xref_cell vdd 0 ibp_cell ibn_cell ib_shp_cell ib_dac_cell ib_cmp_cell vtref
+Xref_cell vdd 0 ibp_cell ibn_cell ib_shp_cell ib_dac_cell ib_cmp_cell ib_tau_cell vtref
 Vcsa_cell csa_cell 0 0.56
-Xcell vdd 0 csa_cell out_cell vref cmp_en ib_shp_cell shaper
+Xcell vdd 0 csa_cell out_cell vref cmp_en ib_shp_cell tcode3 tcode2 tcode1 tcode0 tsel_q shaper
 
 * BENCH SOURCES
 Vref_source vref_source 0 0.6
@@ -51,6 +51,7 @@ Rt0 low trim0 1k
 Rce search_level cmp_en 1k
 Rcr low csa_rst 1k
 Rdn done_level done 1k
+.include benches/code_lines.spice
 
 .control
 set num_threads=1

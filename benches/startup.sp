@@ -13,12 +13,13 @@ Vloads loads_src 0 pwl(0 {supply_start} {ramp} {vdd})
 Rloads loads_src vdd_loads 1
 
 * REFERENCE
-XDUT vdd_core 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref
+XDUT vdd_core 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp ib_tau vtref
 Vm_csa_p csa_p ibp_csa 0
 Vm_csa_n ibn_csa csa_n 0
 Vm_shp ib_shp shp 0
 Vm_dac ib_dac dac 0
 Vm_cmp cmp ib_cmp 0
+Vm_tau tau ib_tau 0
 
 * CONSUMER DIODES
 XL1 csa_p csa_p vdd_loads vdd_loads sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ CSA PMOS diode, 10 uA about 1.07 V below vdd
@@ -26,6 +27,7 @@ XL2 csa_n csa_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 XL3 shp shp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shaper NMOS diode, as XL2
 XL4 dac dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC NMOS diode, as XL2
 XL5 cmp cmp vdd_loads vdd_loads sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ comparator PMOS diode, 2 uA about 1.06 V below vdd
+XL6 tau tau vdd_loads vdd_loads sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ tautrim comparator PMOS diode, as XL5
 
 .control
 set num_threads=1

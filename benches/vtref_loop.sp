@@ -7,14 +7,14 @@ Vsupply vdd 0 DC {vdd} AC {vsac}
 * REFERENCE WITH THE LOOP BROKEN
 * Every loop of the core passes XM2's gate (the main loop through the resistor, the positive path through XMPB
 * and the start-up injector), so the loop is broken between ng and that gate.
-Xbroken vdd 0 bp_csa bn_csa b_shp b_dac b_cmp ng_drive gate vtref_broken
+Xbroken vdd 0 bp_csa bn_csa b_shp b_dac b_cmp b_tau ng_drive gate vtref_broken
 Vprobe gate ng_drive DC 0 AC {vac}
 Iprobe 0 ng_drive DC 0 AC {iac}
 Vm_broken b_dac b_dac_load 0
 
 * REFERENCE AS BUILT
 * The product cell beside its broken copy, so that the copy can be checked against it in the same run.
-Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref
+Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp ib_tau vtref
 Vm_ref ib_dac ib_dac_load 0
 
 * CONSUMER DIODES
@@ -23,11 +23,13 @@ XL2 ibn_csa ibn_csa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 XL3 ib_shp ib_shp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shaper NMOS diode, as XL2
 XL4 ib_dac_load ib_dac_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ DAC NMOS diode, as XL2
 XL5 ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ comparator PMOS diode, 2 uA about 1.06 V below vdd
+XL6 ib_tau ib_tau vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ tautrim comparator PMOS diode, as XL5
 XB1 bp_csa bp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ as XL1
 XB2 bn_csa bn_csa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL2
 XB3 b_shp b_shp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL3
 XB4 b_dac_load b_dac_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XL4
 XB5 b_cmp b_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as XL5
+XB6 b_tau b_tau vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as XL6
 
 .control
 set num_threads=1
@@ -115,7 +117,7 @@ end
 * BROKEN COPY OF VTREF
 * Line for line the vtref cell, except that XM2's gate is brought out as the port gate. The copy check above
 * fails the run when the two drift apart.
-.subckt vtref_broken vdd vss ibp_csa ibn_csa ib_shp ib_dac ib_cmp ng gate
+.subckt vtref_broken vdd vss ibp_csa ibn_csa ib_shp ib_dac ib_cmp ib_tau ng gate
 
 * CORE LOOP
 * A pfet_01v8 diode needs 1.05 to 1.2 V, so it can't sit in series with a follower above vr at 1.71 V.
@@ -179,6 +181,10 @@ XMO5_1 ib_cmp vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd
 XMO5_2 ib_cmp vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO5_1
 XMO5_3 ib_cmp vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO5_1
 XMO5_4 ib_cmp vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO5_1
+XMO6_1 ib_tau vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four units, 2 uA for the tautrim comparator, switched off there after the search
+XMO6_2 ib_tau vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO6_1
+XMO6_3 ib_tau vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO6_1
+XMO6_4 ib_tau vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO6_1
 
 * WIRE LOADS
 * Estimates, not extracted: about 300 um of routing to each consumer block, and the gate lines across the mirror arrays.
@@ -187,6 +193,7 @@ CW2 ibn_csa vss 40f
 CW3 ib_shp vss 40f
 CW4 ib_dac vss 40f
 CW5 ib_cmp vss 40f
+CW8 ib_tau vss 40f
 CW6 pg vss 15f
 CW7 vr vss 15f
 .ends vtref_broken

@@ -1,25 +1,23 @@
-.subckt shaper vdd vss csa_out out vref cmp_en ib
+.subckt shaper vdd vss csa_out out vref cmp_en ib tcode3 tcode2 tcode1 tcode0 tsel_q
 * The servo's sense input is a pin of its own subcircuit, so that the servo stability bench can break the
 * loop between the replica and the OTA.
-Xpath vdd vss csa_out out vb cmp_en ib shaper_path
+Xpath vdd vss csa_out out vb cmp_en ib tcode3 tcode2 tcode1 tcode0 tsel_q shaper_path
 Xrep vdd vss vb outrep ib shaper_replica
 Xservo vdd vss vref outrep vb ib shaper_servo
 .ends shaper
 
-.subckt shaper_path vdd vss csa_out out vb cmp_en ib
+.subckt shaper_path vdd vss csa_out out vb cmp_en ib tcode3 tcode2 tcode1 tcode0 tsel_q
 
 * DIFFERENTIATOR
 * C_d holds the CSA's step while d returns, so no gate-oxide capacitor could stay inverted across it and it
 * stays MIM. Gate oxide from d to vss sets a quarter of tau_d, a part that the MIM's corner does not move.
 XCd1 csa_out d sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ C_d 2.24 pF in two halves; large, so R_d, R_i and their poly parasitics stay low, yet the CSA keeps 20 dB of loop gain at 50 kHz
 XCd2 csa_out d sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
-XCdg1 vss d vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=5 ad=3.05 as=3.05 pd=21.58 ps=21.58 $ C_dg 0.82 pF of gate oxide, strongly inverted at d's 1.27 to 1.39 V; it moves under 0.3% over the corners, MIM 12%
-XCdg2 vss d vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=5 ad=3.05 as=3.05 pd=21.58 ps=21.58
-XRd1 d rd1 vss sky130_fd_pr__res_high_po_0p35 l=900 $ R_d 4.48 MOhm in five segments as drawn, tau_d near 14 us; the tau ratio near 24 wins back most of the signal that C_dg divides off
-XRd2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p35 l=900
-XRd3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p35 l=900
-XRd4 rd3 rd4 vss sky130_fd_pr__res_high_po_0p35 l=900
-XRd5 rd4 vb vss sky130_fd_pr__res_high_po_0p35 l=900
+XCdg1 vss d vss vss sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ C_dg 0.70 pF of gate oxide, strongly inverted at d's 1.27 to 1.39 V; it moves under 0.3% over the corners, MIM 12%
+XCdg2 vss d vss vss sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* R_d from d to v_b, 4.48 MOhm at tcode 6 (about 1 kOhm per um of res_high_po_0p35), switched segments at
+* v_b, where C_vb swamps their junctions and the pulse moves the chain least.
+XRd vb d vdd vss tcode3 tcode2 tcode1 tcode0 tsel_q rtrim e=4494 f=0.39
 
 * R_D SHUNT
 * d rises up to 0.13 V above a 1.71 V supply at full scale, so the shunt's n-well sits on d itself and
@@ -29,8 +27,10 @@ XMshp cmp_en_b cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMshn cmp_en_b cmp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * INTEGRATOR
-XRi1 d ri1 vss sky130_fd_pr__res_high_po_0p35 l=627 $ R_i 1.25 MOhm in two segments as drawn, tau_i near 0.57 us; low, so its poly parasitic is under a tenth of C_i
-XRi2 ri1 i vss sky130_fd_pr__res_high_po_0p35 l=627
+* R_i from d to i, 1.25 MOhm at tcode 6, switched segments at d. At i their junctions and channels would add a
+* tenth to C_i. d rises 0.13 V above a 1.71 V supply at most, too little to open a switch junction. tautrim
+* copies this chain.
+XRi d i vdd vss tcode3 tcode2 tcode1 tcode0 tsel_q rtrim e=1254 f=0.39
 XCi vss i vss vss sky130_fd_pr__nfet_01v8 w=11 l=5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ C_i 0.43 pF, all gate oxide, strongly inverted at 1.3 V; under a seventh of the capacitance at d, so charging it draws little of the signal
 
 * FOLLOWER

@@ -1,4 +1,4 @@
-.subckt vtref vdd vss ibp_csa ibn_csa ib_shp ib_dac ib_cmp
+.subckt vtref vdd vss ibp_csa ibn_csa ib_shp ib_dac ib_cmp ib_tau
 
 * CORE LOOP
 * A pfet_01v8 diode needs 1.05 to 1.2 V, so it can't sit in series with a follower above vr at 1.71 V.
@@ -62,6 +62,10 @@ XMO5_1 ib_cmp vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd
 XMO5_2 ib_cmp vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO5_1
 XMO5_3 ib_cmp vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO5_1
 XMO5_4 ib_cmp vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO5_1
+XMO6_1 ib_tau vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four units, 2 uA for the tautrim comparator, switched off there after the search
+XMO6_2 ib_tau vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO6_1
+XMO6_3 ib_tau vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO6_1
+XMO6_4 ib_tau vr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ see XMO6_1
 
 * WIRE LOADS
 * Estimates, not extracted: about 300 um of routing to each consumer block, and the gate lines across the mirror arrays.
@@ -70,6 +74,7 @@ CW2 ibn_csa vss 40f
 CW3 ib_shp vss 40f
 CW4 ib_dac vss 40f
 CW5 ib_cmp vss 40f
+CW8 ib_tau vss 40f
 CW6 pg vss 15f
 CW7 vr vss 15f
 .ends vtref
