@@ -9,7 +9,10 @@ module model_bench #(
   parameter real LSB_V = 0.0,
   parameter real HALF_V = 0.0,
   parameter real OUT_MAX_V = 0.0,
-  parameter real COMP_OFFSET_V = 0.0
+  parameter real COMP_OFFSET_V = 0.0,
+  parameter int  TSEL = 0,
+  parameter int  TCODE_FIT = 6,
+  parameter real TAU_REPLICA_S = 0.0
 );
   timeunit 1ns;
   timeprecision 1ps;
@@ -17,6 +20,10 @@ module model_bench #(
   localparam real ElectronC = 1.602e-19;
   localparam real PulseWidthS = 20e-9;
   localparam real VrefV = 0.6;
+  localparam real ClockHalfS = 10e-6;  // 50 kHz
+  // The replica charges from 4/21 towards 8/21 of the supply and trips at 6/21, which it reaches after
+  // ln 2 time constants, so its target is the clock's high half over ln 2.
+  localparam real TauTargetS = ClockHalfS / 0.6931471805599453;
 
   real     vdd = 1.8;
   real     vss = 0.0;
@@ -25,6 +32,7 @@ module model_bench #(
   real     out;
   logic    clk = 1'b0;
   logic    rst_n = 1'b0;
+  logic    tsel = TSEL != 0;
   logic    done;
 
   real     charge_e;
@@ -34,21 +42,22 @@ module model_bench #(
   topqcal_model #(
     .GAIN_V_PER_C(GAIN_V_PER_C), .TAU_D_S(TAU_D_S), .TAU_I_S(TAU_I_S),
     .FOLLOWER_GAIN(FOLLOWER_GAIN), .STEP_S(STEP_S), .OFFSET_V(OFFSET_V),
-    .LSB_V(LSB_V), .HALF_V(HALF_V), .OUT_MAX_V(OUT_MAX_V), .COMP_OFFSET_V(COMP_OFFSET_V)
+    .LSB_V(LSB_V), .HALF_V(HALF_V), .OUT_MAX_V(OUT_MAX_V), .COMP_OFFSET_V(COMP_OFFSET_V),
+    .TSEL_FIT(TSEL), .TCODE_FIT(TCODE_FIT), .TAU_REPLICA_S(TAU_REPLICA_S), .TAU_TARGET_S(TauTargetS)
   ) dut (
     .vdd(vdd), .vss(vss), .in(in), .out(out), .vref(vref),
-    .clk(clk), .rst_n(rst_n), .done(done)
+    .clk(clk), .rst_n(rst_n), .tsel(tsel), .done(done)
   );
 
   // CLOCK AND RESET
   // 50 kHz, first rising edge at 10 us, rst_n released at 20 us
   initial begin
-    #10us;
+    #(ClockHalfS * 1s);
     forever begin
       clk = 1'b1;
-      #10us;
+      #(ClockHalfS * 1s);
       clk = 1'b0;
-      #10us;
+      #(ClockHalfS * 1s);
     end
   end
 
@@ -75,6 +84,8 @@ module model_bench #(
 
     #50us;
     $display("code %0d", dut.trim);
+    $display("tcode %0d", dut.tcode);
+    $display("tsel_q %0d", dut.tsel_q);
     $display("baseline %.9e", out);
     $display("vref %.9e", vref);
 

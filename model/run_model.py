@@ -5,6 +5,10 @@ import re
 import subprocess
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import tcode_bench  # noqa: E402
+
 ELECTRON_C = 1.602e-19
 PULSE_S = 10e-6
 BASE_BEFORE_S = 0.1e-6
@@ -31,13 +35,22 @@ MODEL_SOURCES = (
     "model/topqcal_model.sv",
     "model/pulse_model.sv",
     "model/baseline_model.sv",
-    "rtl/trim_search.sv",
+    "model/tautrim_model.sv",
+    "rtl/topqcal_logic.sv",
+    "rtl/reset_wait.sv",
+    "rtl/shaping_search.sv",
+    "rtl/baseline_search.sv",
 )
 
 MODEL_PARAMETERS = (
     "GAIN_V_PER_C", "TAU_D_S", "TAU_I_S", "FOLLOWER_GAIN", "STEP_S",
-    "OFFSET_V", "LSB_V", "HALF_V", "OUT_MAX_V", "COMP_OFFSET_V",
+    "OFFSET_V", "LSB_V", "HALF_V", "OUT_MAX_V", "COMP_OFFSET_V", "TAU_REPLICA_S",
 )
+MODEL_SETTINGS = ("TSEL", "TCODE_FIT")
+MODEL_OUTPUTS = ("code", "tcode", "tsel_q", "baseline", "vref", "pulse")
+
+# Bounds on the replica time constant, so that a figure in the wrong unit fails
+REPLICA_TAU_RANGE_US = (1.0, 100.0)
 
 NGSPICE_ERRORS = re.compile(
     r"error|timestep too small|singular matrix|aborted|no such vector|simulation interrupted",
@@ -234,14 +247,50 @@ def run_ngspice(directory, name, text, outputs, stop_s):
     return waves
 
 
-def channel_deck(title, header, netlist, runs):
+def mode_of(value, header_value=None):
+    """tsel of the run from SIGNOFF_TSEL (absent is 0), which must agree with a tsel that the header sets."""
+    def parse(text, where):
+        try:
+            number = float(text)
+        except ValueError:
+            raise BenchError(f"{where} is '{text}', not 0 or 1")
+        if number not in (0.0, 1.0):
+            raise BenchError(f"{where} is {number:g}, not 0 or 1")
+        return int(number)
+
+    mode = 0 if value is None else parse(value, "SIGNOFF_TSEL")
+    if header_value is not None and parse(header_value, "the header's tsel") != mode:
+        raise BenchError(f"the header sets tsel={header_value}, and SIGNOFF_TSEL is {value}")
+    return mode
+
+
+def replica_tau_of(figures):
+    """Replica time constant at the code found (s), from the search deck's tau_us."""
+    taus = [value for name, value in figures if name == "tau_us"]
+    if len(taus) != 1:
+        raise BenchError(f"the search deck printed tau_us {len(taus)} times")
+    tau = taus[0]
+    low, high = REPLICA_TAU_RANGE_US
+    if not low <= tau <= high:
+        raise BenchError(f"tau_us {tau:g} is outside {low:g} to {high:g} us")
+    return tau * 1e-6
+
+
+def shaping_search(directory, header, netlist, values):
+    """Code found by the shaping-time search deck at the corner, and the replica's time constant at it."""
+    deck = tcode_bench.compose(tcode_bench.project_file(tcode_bench.SEARCH_DECK, ROOT), header, netlist, values)
+    figures = tcode_bench.run(directory, "model_tautrim", deck)
+    return tcode_bench.code_of(figures), replica_tau_of(figures)
+
+
+def channel_deck(title, header, netlist, runs, code, mode):
     """Whole channel in the calibrated logic state, one transient for each (charge, step, stop, file)."""
     lines = [
         title,
         f".include {header}",
         f".include {netlist}",
         ".include spice/topqcal.spice",
-        f".param qe={runs[0][0]}",
+        f".param qe={runs[0][0]} tcode={code} tsel={mode}",
         "",
         "* SUPPLY AND DETECTOR",
         "Vsupply vdd 0 {vdd}",
@@ -255,10 +304,10 @@ def channel_deck(title, header, netlist, runs):
         "Cadc out 0 2p",
         "",
         "* LOGIC STATE",
-        "* Mid code, half-unit cell on, comparator off, through the logic's output resistance",
         ".include benches/calibrated_logic.spice",
         "",
-        "Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done topqcal",
+        "Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done",
+        "+ tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal",
         "",
         ".control",
         "set num_threads=1",
@@ -272,15 +321,15 @@ def channel_deck(title, header, netlist, runs):
     return "\n".join(lines)
 
 
-def trim_deck(header, netlist):
-    """Reference, shaper, DAC and comparator as in the trim bench, with the logic's outputs held by sources."""
+def trim_deck(header, netlist, code, mode):
+    """Reference, shaper, DAC, comparators and replica as in the trim bench, logic outputs held by sources."""
     stop = TRIM_FIRST_S + TRIM_SEGMENT_S * (len(TRIM_POINTS) - 1)
     edge = 10e-9
     sources = {f"trim{bit}": [] for bit in range(6)}
     sources["done"] = []
     start = 0.0
-    for k, (code, half) in enumerate(TRIM_POINTS):
-        levels = {f"trim{bit}": (code >> bit) & 1 for bit in range(6)}
+    for k, (trim, half) in enumerate(TRIM_POINTS):
+        levels = {f"trim{bit}": (trim >> bit) & 1 for bit in range(6)}
         levels["done"] = half
         for net, level in levels.items():
             value = "{vdd}" if level else "0"
@@ -312,10 +361,11 @@ def trim_deck(header, netlist):
         "Cadc out 0 2p",
         "",
         "* BLOCKS",
-        "Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp vtref",
-        "Xshp vdd 0 csa_out out vref cmp_en ib_shp shaper",
+        "Xref vdd 0 ibp_csa ibn_csa ib_shp ib_dac ib_cmp ib_tau vtref",
+        "Xshp vdd 0 csa_out out vref cmp_en ib_shp tcode3 tcode2 tcode1 tcode0 tsel_q shaper",
         "Xdac vdd 0 out ib_dac trim5 trim4 trim3 trim2 trim1 trim0 done trimdac",
         "Xcmp vdd 0 out vref clk cmp_en comp ib_cmp comparator",
+        "Xtau vdd 0 clk tau_en done tcode3 tcode2 tcode1 tcode0 tcmp ib_tau tautrim",
         "Cw_out out 0 40f",
         "* The CSA's bias inputs, as loads on the reference",
         "Xlp ibp_csa ibp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74",
@@ -323,9 +373,14 @@ def trim_deck(header, netlist):
         "",
         "* LOGIC OUTPUTS",
         "Vlow low 0 0",
+        "Vhigh high 0 {vdd}",
         "Rclk low clk 1k",
         "Rce low cmp_en 1k",
+        "Rte low tau_en 1k",
+        f"Rts {'high' if mode else 'low'} tsel_q 1k",
     ]
+    for bit in range(4):
+        lines.append(f"Rc{bit} {'high' if (code >> bit) & 1 else 'low'} tcode{bit} 1k")
     for net, points in sources.items():
         lines.append(f"V{net} {net}_source 0 PWL({' '.join(points)})")
         lines.append(f"R{net} {net}_source {net} 1k")
@@ -400,7 +455,7 @@ def fit_baseline(waves):
 
 def compile_model(directory, name, parameters):
     for source in MODEL_SOURCES:
-        if not os.path.isfile(source):
+        if not os.path.isfile(os.path.join(ROOT, source)):
             raise BenchError(f"{source} is missing")
     binary = os.path.join(directory, name + ".vvp")
     if os.path.exists(binary):
@@ -408,7 +463,9 @@ def compile_model(directory, name, parameters):
     command = ["iverilog", "-g2012", "-o", binary, "-s", "model_bench"]
     for key in MODEL_PARAMETERS:
         command.append(f"-Pmodel_bench.{key}={parameters[key]:.12g}")
-    command += list(MODEL_SOURCES)
+    for key in MODEL_SETTINGS:
+        command.append(f"-Pmodel_bench.{key}={int(parameters[key])}")
+    command += [os.path.join(ROOT, source) for source in MODEL_SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(binary):
         raise BenchError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:500]}")
@@ -419,8 +476,12 @@ def run_model(binary, charge_e):
     result = subprocess.run(["vvp", "-n", binary, f"+charge_e={charge_e}"], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"vvp failed: {(result.stdout + result.stderr).strip()[:500]}")
+    return parse_model_output(result.stdout, charge_e)
+
+
+def parse_model_output(text, charge_e):
     found, times, values = {}, [], []
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
@@ -428,7 +489,7 @@ def run_model(binary, charge_e):
             if fields[0] == "wave" and len(fields) == 3:
                 times.append(float(fields[1]))
                 values.append(float(fields[2]))
-            elif fields[0] in ("code", "baseline", "vref", "pulse") and len(fields) == 2:
+            elif fields[0] in MODEL_OUTPUTS and len(fields) == 2:
                 found[fields[0]] = float(fields[1])
             elif fields[0] == "end":
                 found["end"] = 1.0
@@ -436,7 +497,7 @@ def run_model(binary, charge_e):
                 raise BenchError(f"model bench: {line.strip()}")
         except ValueError:
             raise BenchError(f"model bench: not a number in '{line.strip()}'")
-    missing = [key for key in ("code", "baseline", "vref", "end") if key not in found]
+    missing = [key for key in MODEL_OUTPUTS + ("end",) if key != "pulse" and key not in found]
     if charge_e > 0 and "pulse" not in found:
         missing.append("pulse")
     if missing:
@@ -446,6 +507,15 @@ def run_model(binary, charge_e):
             raise BenchError("model bench printed no waveform")
         found["wave"] = (times, values)
     return found
+
+
+def model_tcode_of(run, code, mode):
+    """The code that the model's own search found, which must be the circuit's, in the mode of the fit."""
+    if run["tsel_q"] != mode:
+        raise BenchError(f"the model ran with tsel_q {run['tsel_q']:g}, and its parameters are fitted with tsel {mode}")
+    if run["tcode"] != code:
+        raise BenchError(f"the model's search lands on tcode {run['tcode']:g}, and the circuit's on {code}")
+    return int(run["tcode"])
 
 
 def model_pulse(run):
@@ -511,9 +581,15 @@ def main():
     records = float(os.environ.get("SIGNOFF_RECORDS", "0") or "0") != 0.0
 
     try:
-        missing = [source for source in MODEL_SOURCES if not os.path.isfile(source)]
+        missing = [source for source in MODEL_SOURCES if not os.path.isfile(os.path.join(ROOT, source))]
         if missing:
             raise BenchError(f"{', '.join(missing)} missing")
+        with open(header) as handle:
+            header_values = tcode_bench.header_parameters(handle.read())
+        mode = mode_of(os.environ.get("SIGNOFF_TSEL"), header_values.get("tsel"))
+
+        # SHAPING-TIME SEARCH
+        code, replica_tau = shaping_search(directory, header, netlist, header_values)
 
         # TRANSISTOR FITS
         fit_runs = [(charge, "50n", "40u", f"fit_{charge}.dat") for charge in FIT_CHARGES_E]
@@ -521,28 +597,29 @@ def main():
         waves = run_ngspice(
             directory, "model_fit",
             channel_deck("model fit: channel pulses at 30,000, 120,000 and 600,000 electrons", header, netlist,
-                         fit_runs),
+                         fit_runs, code, mode),
             [(run[3], 2) for run in fit_runs],
             {f"fit_{charge}.dat": 40e-6 for charge in FIT_CHARGES_E} | {"clip.dat": 20e-6})
         parameters, pulse_figures = fit_pulses(waves)
         parameters["OUT_MAX_V"] = max(waves["clip.dat"][1][0])
 
-        deck, stop = trim_deck(header, netlist)
+        deck, stop = trim_deck(header, netlist, code, mode)
         waves = run_ngspice(directory, "model_trim", deck, [("trim_fit.dat", 2)], {"trim_fit.dat": stop})
         baseline, _ = fit_baseline(waves)
         parameters.update(baseline)
-        parameters["STEP_S"] = MODEL_STEP_S
-        parameters["COMP_OFFSET_V"] = 0.0
+        parameters.update(STEP_S=MODEL_STEP_S, COMP_OFFSET_V=0.0, TAU_REPLICA_S=replica_tau,
+                          TSEL=mode, TCODE_FIT=code)
 
         # MODEL AT 75,000 ELECTRONS
         model = run_model(compile_model(directory, "model_check", parameters), CHECK_CHARGE_E)
+        model_tcode = model_tcode_of(model, code, mode)
         _, model_peak, model_peaking = model_pulse(model)
 
         # CIRCUIT AT 75,000 ELECTRONS
         waves = run_ngspice(
             directory, "model_circuit",
             channel_deck("model check: channel pulse at 75,000 electrons", header, netlist,
-                         [(CHECK_CHARGE_E, "10n", "40u", "circuit.dat")]),
+                         [(CHECK_CHARGE_E, "10n", "40u", "circuit.dat")], code, mode),
             [("circuit.dat", 2)], {"circuit.dat": 40e-6})
         times, (out, _) = waves["circuit.dat"]
         _, circuit_peak, circuit_peaking = measure_pulse(times, out, PULSE_S)
@@ -551,7 +628,7 @@ def main():
         if records:
             records_figures["model_inl_pct"] = record_linearity(directory, corner, parameters)
             records_figures["model_trim_residual_mv"] = record_calibration(directory, corner, parameters) * 1e3
-    except BenchError as error:
+    except (BenchError, tcode_bench.BenchError, OSError) as error:
         print(f"run_model: {error}", file=sys.stderr)
         return 1
 
@@ -563,6 +640,8 @@ def main():
         "circuit_peak_mv": circuit_peak * 1e3,
         "circuit_peaking_us": circuit_peaking * 1e6,
         "model_code": model["code"],
+        "tcode": code,
+        "model_tcode": model_tcode,
     }
     for key in MODEL_PARAMETERS:
         figures[key.lower()] = parameters[key]
