@@ -6,7 +6,7 @@ all: cosim
 
 # TESTS
 # Every configuration in signoff/ is run whole. The pending list is printed after the verdicts.
-test: cosim layout
+test: cosim layout bench-test model-test
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -107,9 +107,12 @@ record-longreset: cosim layout
 # Each block's shortest bench at the crossings of process, supply, temperature and the R and C corners, and at
 # the locked corners, so that every block, corner and figure stands in one record, misses too.
 CROSSING_CORNERS := ss_cold,ff_hot_lowv,ff_hot_lowv_lowrc,ss_hot_highrc,tt_highrc,tt_lowrc,tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc
+# The benches whose figures depend on the mode run in both; the others once.
 record-crossings: cosim layout
-	signoff sim records/crossings.toml startup loop loop_reset pulse linearity enc comparator_block channel \
-	  --corner $(CROSSING_CORNERS) -j 4 --out build/signoff/crossings | tee records/crossings.txt
+	{ signoff sim records/crossings.toml loop loop_reset pulse linearity enc channel --at tsel=0,1 \
+	    --corner $(CROSSING_CORNERS) -j 5 --out build/signoff/crossings.modes; \
+	  signoff sim records/crossings.toml startup comparator_block tautrim \
+	    --corner $(CROSSING_CORNERS) -j 5 --out build/signoff/crossings.blocks; } | tee records/crossings.txt
 
 # Supply steps after calibration, 1 us edges: 10 mV and to either end of the range at typical, and across the
 # whole range from the two extreme corners.
@@ -158,7 +161,7 @@ record-enc-cdet: layout
 # The model fitted at each locked corner: its whole linearity curve and the calibration over untrimmed offsets
 MODEL_RECORD_DIR := build/signoff/review.model
 MODEL_RECORD_RUN := signoff sim signoff/topqcal.toml model --corner $(LOCKED_CORNERS) --at records=1 -j 2
-.PHONY: record-model model-test
+.PHONY: record-model model-test bench-test
 record-model: layout
 	$(MODEL_RECORD_RUN) --out $(MODEL_RECORD_DIR)
 	{ echo "From the real-number model, fitted at each corner by: $(MODEL_RECORD_RUN)"; \
@@ -172,6 +175,9 @@ record-model: layout
 
 model-test:
 	TMPDIR=/tmp python3 model/test_run_model.py
+
+bench-test:
+	python3 benches/test_tcode_bench.py
 
 BLOCK_RUN = signoff sim records/blocks.toml
 

@@ -16,6 +16,9 @@ NGSPICE_ERRORS = re.compile(
     r"error|cannot open|failed|timestep too small|singular matrix|aborted|no such vector"
     r"|simulation interrupted|could not find",
     re.IGNORECASE)
+# A warning such as a failed gmin stepping, after which source stepping finds the operating point, is not an
+# error; a real failure ends in an error line or stops the run.
+WARNING = re.compile(r"^\s*warning:", re.IGNORECASE)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 PARAM = re.compile(r"^\.param\s", re.IGNORECASE)
@@ -114,6 +117,11 @@ def code_of(figures):
     return int(code)
 
 
+def problems_of(log_text):
+    return [line.strip() for line in log_text.splitlines()
+            if NGSPICE_ERRORS.search(line) and not FIGURE.match(line) and not WARNING.match(line)]
+
+
 def run(directory, name, text):
     deck = os.path.join(directory, name + ".sp")
     log = os.path.join(directory, name + ".log")
@@ -122,8 +130,7 @@ def run(directory, name, text):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle, stderr=subprocess.STDOUT)
     log_text = open(log).read()
-    problems = [line.strip() for line in log_text.splitlines()
-                if NGSPICE_ERRORS.search(line) and not FIGURE.match(line)]
+    problems = problems_of(log_text)
     if result.returncode != 0 or problems:
         raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}): {'; '.join(problems[:3])}")
     figures = figures_of(log_text)

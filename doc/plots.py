@@ -102,24 +102,28 @@ class Plot:
 
 
 # SHAPED PULSE
-def pulse_plot():
-    plot = Plot("Shaped pulse for 150,000 e- at the locked corners (extracted CSA)",
+def pulse_plot(mode, folder, path):
+    plot = Plot(f"Shaped pulse for 150,000 e- at the locked corners, {mode} mode (extracted CSA)",
                 "time after the charge (us)", "out above baseline (mV)", (-1, 25), (-100, 350))
     for corner, colour in zip(CORNERS, COLOURS):
-        time, (out,) = load(RUNS / f"pulse/{corner}/pulse_waves.dat", 1)
+        time, (out,) = load(RUNS / f"pulse/{folder.format(corner=corner)}/pulse_waves.dat", 1)
         plot.line(1e6 * time - 10, 1e3 * (out - out[0]), colour, corner)
-    plot.save("doc/pulse_corners.png")
+    plot.save(path)
 
 
-# TRIM SEARCH
+# CALIBRATION
 def channel_plot():
-    time, (csa_out, out, vref, done, *bits) = load(RUNS / "channel/tt/channel_waves.dat", 10)
+    time, (csa_out, out, vref, done, *bits) = load(RUNS / "channel/tt/channel_waves.dat", 15)
+    trim_bits, tcode_bits, tau_en = bits[:6], bits[6:10], bits[10]
     time = 1e6 * time
-    plot = Plot("Trim search at tt: out against vref, and the trim code (extracted CSA)",
-                "time after supply ramp start (us)", "out - vref (mV); code - 32", (300, 520), (-40, 40))
+    plot = Plot("Calibration at tt: shaping-time code, then out against vref and the trim code (extracted CSA)",
+                "time after supply ramp start (us)", "out - vref (mV); codes", (0, 520), (-40, 40))
     plot.line(time, 1e3 * (out - vref), COLOURS[0], "out - vref")
-    code = sum((bit > 0.9) * 2 ** (5 - k) for k, bit in enumerate(bits))
+    code = sum((bit > 0.9) * 2 ** (5 - k) for k, bit in enumerate(trim_bits))
     plot.line(time, code - 32.0, COLOURS[1], "trim code - 32")
+    tcode = sum((bit > 0.9) * 2 ** (3 - k) for k, bit in enumerate(tcode_bits))
+    plot.line(time, 2.0 * tcode, COLOURS[3], "2 x tcode")
+    plot.line(time, -30.0 + 10.0 * (tau_en > 0.9), COLOURS[4], "tau_en (-20 = high)")
     plot.line(time, 20.0 * (done > 0.9), COLOURS[2], "done (20 = high)")
     plot.save("doc/channel_tt.png", "left")
 
@@ -149,6 +153,7 @@ def enc_plot():
 
 
 if __name__ == "__main__":
-    pulse_plot()
+    pulse_plot("2 us", "{corner}", "doc/pulse_corners.png")
+    pulse_plot("1 us", "{corner}_tsel_1", "doc/pulse_corners_1us.png")
     channel_plot()
     enc_plot()

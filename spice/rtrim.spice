@@ -41,9 +41,11 @@ XRk1 n2 k1 vss sky130_fd_pr__res_high_po_0p35 l={0.38*e*f-1.6}
 XRk2 k1 bottom vss sky130_fd_pr__res_high_po_0p35 l={0.38*e*f-1.6}
 .ends rtrim
 
-* A segment is shorted while its code bit is low. The PMOS carries at the shaper's 1.3 V nodes, where its
-* on-resistance at ss, 1.71 V is near 2.5 kOhm, a tenth of the smallest segment; the NMOS carries at the
-* replica's nodes under 0.7 V.
+* A segment is shorted while its code bit is low. At the shaper's 1.3 V nodes the PMOS carries, 0.9 to 1.5 kOhm
+* over the corners, a twentieth of the smallest segment; at the replica's 0.65 V the NMOS carries, 1.5 to
+* 4.1 kOhm, so four closed gates add at most 0.8% to the replica's R_i against the shaper's. Each gate puts
+* about 3 fF of junction and 1.5 fF of overlap on either side, and 9 fF of channel while on, which is why the
+* switched segments sit at the chain's large-capacitance end.
 .subckt rtrim_tgate a b vdd vss on on_b
 XMn a on b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp a on_b b vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
