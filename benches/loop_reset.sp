@@ -40,10 +40,18 @@ Rcr high csa_rst 1k
 Rdn low done 1k
 .include benches/code_lines.spice
 
+* In reset csa_out follows in. At fast_hot_highrc the operating point also has a solution with csa_out at the
+* supply, which the direct Newton step and gmin stepping both land on. Nodes set near the input's level and gmin
+* stepping without the direct step find the one that the channel reaches from its supply ramp. A point with
+* csa_out more than 100 mV from in prints no figures.
+.nodeset v(x)=0.45 v(y)=0.45 v(in)=0.45
+.option noopiter
+
 .control
 set num_threads=1
 op
 let csa_out_v = v(x)
+let op_gap = abs(v(x) - v(in))
 ac dec 20 100 100meg
 let vx1 = v(x)
 let vy1 = v(y)
@@ -75,9 +83,11 @@ meas ac gain_50k find loop_db at=50e3
 let pm_deg = 180 + ph_unity
 let f_unity_mhz = f_unity/1e6
 let loop_50k = gain_50k
-echo "pm_deg = $&pm_deg"
-echo "f_unity_mhz = $&f_unity_mhz"
-echo "loop_db_50k = $&loop_50k"
+if op1.op_gap lt 0.1
+  echo "pm_deg = $&pm_deg"
+  echo "f_unity_mhz = $&f_unity_mhz"
+  echo "loop_db_50k = $&loop_50k"
+end
 echo "csa_out_v = $&op1.csa_out_v"
 .endc
 .end
