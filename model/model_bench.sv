@@ -12,7 +12,9 @@ module model_bench #(
   parameter real COMP_OFFSET_V = 0.0,
   parameter int  TSEL = 0,
   parameter int  TCODE_FIT = 6,
-  parameter real TAU_REPLICA_S = 0.0
+  parameter real TAU_REPLICA_S = 0.0,
+  // The clock's high half over ln 2 unless the bench fits the replica's threshold
+  parameter real TAU_TARGET_S = 10e-6 / 0.6931471805599453
 );
   timeunit 1ns;
   timeprecision 1ps;
@@ -21,9 +23,6 @@ module model_bench #(
   localparam real PulseWidthS = 20e-9;
   localparam real VrefV = 0.6;
   localparam real ClockHalfS = 10e-6;  // 50 kHz
-  // The replica charges from 4/21 towards 8/21 of the supply and trips at 6/21, which it reaches after
-  // ln 2 time constants, so its target is the clock's high half over ln 2.
-  localparam real TauTargetS = ClockHalfS / 0.6931471805599453;
 
   real     vdd = 1.8;
   real     vss = 0.0;
@@ -43,7 +42,7 @@ module model_bench #(
     .GAIN_V_PER_C(GAIN_V_PER_C), .TAU_D_S(TAU_D_S), .TAU_I_S(TAU_I_S),
     .FOLLOWER_GAIN(FOLLOWER_GAIN), .STEP_S(STEP_S), .OFFSET_V(OFFSET_V),
     .LSB_V(LSB_V), .HALF_V(HALF_V), .OUT_MAX_V(OUT_MAX_V), .COMP_OFFSET_V(COMP_OFFSET_V),
-    .TSEL_FIT(TSEL), .TCODE_FIT(TCODE_FIT), .TAU_REPLICA_S(TAU_REPLICA_S), .TAU_TARGET_S(TauTargetS)
+    .TSEL_FIT(TSEL), .TCODE_FIT(TCODE_FIT), .TAU_REPLICA_S(TAU_REPLICA_S), .TAU_TARGET_S(TAU_TARGET_S)
   ) dut (
     .vdd(vdd), .vss(vss), .in(in), .out(out), .vref(vref),
     .clk(clk), .rst_n(rst_n), .tsel(tsel), .done(done)

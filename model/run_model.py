@@ -44,13 +44,17 @@ MODEL_SOURCES = (
 
 MODEL_PARAMETERS = (
     "GAIN_V_PER_C", "TAU_D_S", "TAU_I_S", "FOLLOWER_GAIN", "STEP_S",
-    "OFFSET_V", "LSB_V", "HALF_V", "OUT_MAX_V", "COMP_OFFSET_V", "TAU_REPLICA_S",
+    "OFFSET_V", "LSB_V", "HALF_V", "OUT_MAX_V", "COMP_OFFSET_V", "TAU_REPLICA_S", "TAU_TARGET_S",
 )
 MODEL_SETTINGS = ("TSEL", "TCODE_FIT")
 MODEL_OUTPUTS = ("code", "tcode", "tsel_q", "baseline", "vref", "pulse")
 
 # Bounds on the replica time constant, so that a figure in the wrong unit fails
 REPLICA_TAU_RANGE_US = (1.0, 100.0)
+# The replica charges from 4/21 towards 8/21 of the supply and trips at 6/21, after ln 2 time constants, at the
+# end of the clock's 10 us high half.
+CLOCK_TARGET_S = 10e-6 / math.log(2.0)
+LAST_CODE = 15
 
 NGSPICE_ERRORS = re.compile(
     r"error|timestep too small|singular matrix|aborted|no such vector|simulation interrupted",
@@ -262,6 +266,30 @@ def mode_of(value, header_value=None):
     if header_value is not None and parse(header_value, "the header's tsel") != mode:
         raise BenchError(f"the header sets tsel={header_value}, and SIGNOFF_TSEL is {value}")
     return mode
+
+
+def code_resistance(code):
+    """Switched resistance at a shaping-time code, in units of its nominal value."""
+    return 0.76 + 0.04 * code
+
+
+def replica_target(tau_s, code):
+    """Replica threshold, as a time constant, that makes the model's search land on the circuit's code.
+
+    The circuit's search keeps the largest code whose replica is short of its threshold, so the threshold lies
+    between the replica's time constant at that code and at the next. The comparator's offset and the replica's
+    own fixed resistance move it within that bracket by about a percent, which the model does not carry, so the
+    clock's target is taken when it lies inside and the bracket's geometric middle when it does not.
+    """
+    if tau_s <= 0.0 or code not in range(LAST_CODE + 1):
+        raise BenchError(f"no replica target for code {code} and time constant {tau_s:g} s")
+    low = tau_s
+    high = tau_s * code_resistance(code + 1) / code_resistance(code)
+
+    # At either end of the range the bracket is open on that side.
+    if (low < CLOCK_TARGET_S or code == 0) and (CLOCK_TARGET_S <= high or code == LAST_CODE):
+        return CLOCK_TARGET_S
+    return math.sqrt(low * high)
 
 
 def replica_tau_of(figures):
@@ -608,6 +636,7 @@ def main():
         baseline, _ = fit_baseline(waves)
         parameters.update(baseline)
         parameters.update(STEP_S=MODEL_STEP_S, COMP_OFFSET_V=0.0, TAU_REPLICA_S=replica_tau,
+                          TAU_TARGET_S=replica_target(replica_tau, code),
                           TSEL=mode, TCODE_FIT=code)
 
         # MODEL AT 75,000 ELECTRONS

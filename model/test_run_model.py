@@ -330,11 +330,34 @@ class PulseModelSimulation(unittest.TestCase):
         self.assertTrue(result.returncode != 0 or "TCODE_FIT must be a code" in result.stdout)
 
 
+# REPLICA TARGET
+class ReplicaTarget(unittest.TestCase):
+
+    def test_clock_target_inside_the_bracket(self):
+        self.assertEqual(run_model.replica_target(13.97e-6, 5), run_model.CLOCK_TARGET_S)
+
+    def test_bracket_middle_when_the_clock_target_is_outside(self):
+        # 0.9534 of the clock target at code 2; code 3 would be 0.9988 of it, still short
+        tau = 0.9534 * run_model.CLOCK_TARGET_S
+        target = run_model.replica_target(tau, 2)
+        self.assertGreater(target, tau)
+        self.assertLess(target, tau * 0.88 / 0.84)
+        self.assertAlmostEqual(target, tau * math.sqrt(0.88 / 0.84))
+
+    def test_last_code_and_bad_inputs(self):
+        self.assertEqual(run_model.replica_target(0.97 * run_model.CLOCK_TARGET_S, 15), run_model.CLOCK_TARGET_S)
+        self.assertEqual(run_model.replica_target(1.10 * run_model.CLOCK_TARGET_S, 0), run_model.CLOCK_TARGET_S)
+        self.assertNotEqual(run_model.replica_target(1.03 * run_model.CLOCK_TARGET_S, 15), run_model.CLOCK_TARGET_S)
+        for tau, code in ((0.0, 5), (13e-6, 16), (13e-6, -1)):
+            with self.assertRaises(run_model.BenchError):
+                run_model.replica_target(tau, code)
+
+
 # CHANNEL MODEL IN ICARUS
 CHANNEL_PARAMETERS = {
     "GAIN_V_PER_C": 2.6e13, "TAU_D_S": TAU_D, "TAU_I_S": TAU_I, "FOLLOWER_GAIN": 0.56, "STEP_S": 10e-9,
     "OFFSET_V": -0.015, "LSB_V": 0.0042, "HALF_V": 0.0021, "OUT_MAX_V": 1.1, "COMP_OFFSET_V": 0.0,
-    "TAU_REPLICA_S": 14.0e-6, "TSEL": 0, "TCODE_FIT": 6,
+    "TAU_REPLICA_S": 14.0e-6, "TAU_TARGET_S": 10e-6 / math.log(2.0), "TSEL": 0, "TCODE_FIT": 6,
 }
 
 
