@@ -102,7 +102,7 @@ record-trimcase: cosim layout
 	$(RECORD_RUN) trimcase --corner tt | tee records/trimcase.txt
 
 record-longreset: cosim layout
-	$(RECORD_RUN) longreset --corner tt --at trst=10m | tee records/longreset.txt
+	$(RECORD_RUN) longreset --corner tt --at trst=1m,10m -j 2 | tee records/longreset.txt
 
 # Each block's shortest bench at the crossings of process, supply, temperature and the R and C corners, and at
 # the locked corners, so that every block, corner and figure stands in one record, misses too.

@@ -219,3 +219,105 @@ bench named, on the extracted CSA unless marked schematic.
      - loop_reset (own row), leakstep, servo_loop, vtref_loop
      - reset 87.5 to 91.8 deg on the extracted CSA at all eleven corners; leakage loop 61.8 to 73.0 deg, servo
        90.9 to 101.3 deg, reference 53.2 to 73.2 deg (records)
+
+Review of the drawn CSA and of the plan's second revision
+---------------------------------------------------------
+
+The drawn CSA was run through CI and its noise split by device, and the second revision of the plan (trimmed
+and second shaping time, pole-zero network, peak-and-hold) was read against the specification. Rows that belong
+to the peak-and-hold stage or to the front end rebuilt on a pole-zero network are open until those are built,
+and say so. Figures are from the extracted CSA with the other blocks as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - E1
+     - 25 us after full scale out is 24 to 85 mV from the baseline; the 14 us differentiator alone leaves 0.2 of
+       the peak there.
+     - stretch row missed; rate
+     - The front end rebuilt on a pole-zero network, with the rebuild of the front end.
+     - pulse bench tail_mv at every corner; pulse-pair and over-range records
+     - open, for the front-end rebuild. Today the tail is 41 to 55 mV 25 us after full scale in the 2 us mode and 41 to 47 mV 12.5 us after it in the 1 us mode over the corners of ``make record-crossings``.
+   * - E2
+     - ENC 640 e- at tt, a quarter of the noise power from bias-filter resistors.
+     - stretch row missed
+     - Filter poles far below the band and resistors off the input node, with the front-end rebuild.
+     - enc bench; a .noise contribution table in the design notes
+     - open, for the front-end rebuild. ENC 637 e- at tt in the 2 us mode and 572 e- in the 1 us mode (enc bench, ``make record-crossings``).
+   * - E3
+     - Peaking 1.6145 and 2.5837 us at the two locked crossings, 0.6% and 0.8% inside the window.
+     - risks peaking
+     - Shaping time trimmed against the clock: R_d and R_i switched by a 4-bit code (0.76 to 1.36 of nominal R in
+       steps of 0.04) that a replica of R_i C finds at power-up in cycles 4 to 11.
+     - ``make record-crossings`` at all eleven corners in both modes; own rows peaking_trimmed (1.85 to 2.25 us)
+       and tau_error at the five locked corners
+     - 2 us mode: peaking 1.905 to 2.054 us at all eleven corners (channel bench at the code it finds); codes 0 to 11; replica error -3.1 to -6.5% (``make record-crossings``)
+   * - E4
+     - The long-reset record's settling measure needs both 1 mV crossings and prints nothing when csa_out settles
+       from one side.
+     - record missing
+     - The channel bench takes the last time that csa_out is more than 1 mV from its final value, from either
+       side.
+     - ``make record-longreset``
+     - after a 1 ms reset csa_out is within 1 mV of its final value 458 us after rst_n rises; the 10 ms run did not finish in 90 minutes and is listed (``make record-longreset``)
+   * - P1
+     - The rebuilt shaper's plain follower would pin d near 1.3 V while its gain needs a 0.96 V step at d.
+     - blocks function, linearity (rebuilt front end)
+     - A gain stage of about 4 after R_2 C_2, with the lvt follower as its output device.
+     - pulse bench d's peak at slow_cold and slow_cold_lowrc; linearity bench
+     - open, for the front-end rebuild; today's shaper has no such stage
+   * - P2
+     - The pole-zero network would move the baseline by 68 mV per nA of leakage; tsel reaching the shaper directly
+       would move out by 31 to 41 mV without a new calibration.
+     - blocks baseline
+     - The leakage taken from in by a sink (front-end rebuild). tsel latched while rst_n is low and the shaper
+       driven from the latch, tsel_q (built).
+     - logic bench with tsel changed while running; own leakage row after the rebuild
+     - tsel latch built: the logic bench's cases change tsel before, during either search and after done, and
+       tsel_q moves only at the next rst_n (failures 0, ``make test``); the leakage part is open for the rebuild
+   * - P3
+     - Gate oxide on the replica node would be depleted at the comparator's input range and move with threshold.
+     - risks peaking at fast_hot
+     - Replica capacitor of 2.6 pF MIM and gate oxide as nfet_01v8 with its gate on vdd and its channel on the node,
+       inverted over the node's whole 0.33 to 0.65 V; the code covers 0.76 to 1.36 of nominal R.
+     - tautrim and pulse benches at all eleven corners (``make record-crossings``)
+     - codes 0 to 11 over the eleven corners, replica error -3.1 to -6.5%, and the 2 us mode's peaking within 1.905 to 2.054 us at every one of them (``make record-crossings``)
+   * - P4
+     - Part of the peaking time does not scale with R, so halving the resistors does not give 1 us.
+     - risks the 1 us mode's own rows
+     - Each resistor keeps a fraction f = 0.39 in the 1 us mode, set from the pulse bench; each mode has its own
+       gain and time constants in the model. The C_pz part belongs to the front-end rebuild.
+     - pulse bench at tsel high at every corner; own rows peaking_1us, enc_1us, linearity_1us; model_peaking_1us
+     - 1 us mode: 0.914 to 1.121 us at the eleven corners (channel bench); slow_cold_lowrc misses the 0.95 us aim of the crossing record and is listed; the own rows (0.8 to 1.3 us, ENC, INL) are met at the five locked corners
+   * - P5
+     - The pdh would arm on the calibration steps and on noise maxima of the baseline.
+     - blocks the pdh
+     - A continuous threshold about 5 sigma above the baseline; pdh_rst high and valid low until after done.
+     - pdh bench with a seeded PWL noise source; channel bench through calibration
+     - open, for the peak-and-hold stage
+   * - P6
+     - The pole-zero network hides the CSA's return only while the CSA is linear.
+     - the datasheet's rate figures
+     - Rate stated from the CSA; the rebuilt M_f returns full scale in 24 to 48 us.
+     - pulse pairs 30 and 100 us apart and twice full scale, on each front end
+     - open, for the front-end rebuild; today's rate limit is in the design notes (``make record-overrange``, made
+       on the previous revision)
+   * - P7
+     - ack sampled at 50 kHz misses short pulses, and a late ack would drop the next valid.
+     - blocks the pdh's dead time
+     - ack is a level held until valid falls.
+     - logic bench with ack widths from 1 to 60 us
+     - open, for the peak-and-hold stage
+   * - P8
+     - The shaper input stage's bias-current noise enters pz divided only by N.
+     - risks ENC (rebuilt front end)
+     - Counted in the noise budget.
+     - enc bench, contribution table
+     - open, for the front-end rebuild

@@ -3,101 +3,126 @@
 topqcal is a self-calibrating charge readout channel for one silicon PIN pad of a satellite particle spectrometer,
 on SKY130 at 1.8 V. A folded-cascode charge-sensitive amplifier (CSA) with an NMOS input device integrates the
 detector charge on a MIM capacitor, and a feedback MOS held in saturation at the detector leakage by a slow leakage
-loop discharges it. A CR-RC shaper with an lvt source follower turns the step into a 2 us peaked pulse for the
-channel's ADC. At power-up a SystemVerilog successive-approximation search drives a 6-bit trim DAC until a StrongARM
-comparator finds the shaper baseline on the 0.6 V reference. A threshold-voltage current reference biases every block.
+loop discharges it. A CR-RC shaper with an lvt source follower turns the step into a peaked pulse for the channel's
+ADC, 2 us with tsel low and 1 us with tsel high. At power-up the SystemVerilog logic first sets a 4-bit shaping-time
+code against the clock with a replica of the shaper's time constant (tautrim), then drives a 6-bit trim DAC by
+successive approximation until a StrongARM comparator finds the shaper baseline on the 0.6 V reference. A
+threshold-voltage current reference biases every block.
 
 ```
- detector                                                                  out -> ADC (2 pF)
- 20 pF, 1 nA          +---------------------+ csa_out +----------------------+ |
+ detector                                        tcode[3:0], tsel_q                        out -> ADC (2 pF)
+ 20 pF, 1 nA          +---------------------+ csa_out +-----v----------------+ |
    +------- in ------>| csa                 |-------->| shaper               |-+-------------+
                       | input cascode, C_f, |         | C_d, R_d to v_b,     |   ^           |
                       | M_f and its leakage |         | R_i, C_i, lvt SF,    |   | trim      |
                       | loop, reset switch  |         | R_ls, v_b servo,     |  +---------+  |
-                      +---^--------^--------+         | R_d shunt (cmp_en)   |  | trimdac |  |
-                  csa_rst |        | bias             +----------^-----------+  | 6 bit + |  |
-                          |  +-----+------------+                 | bias        | half LSB|  |
-                          |  | vtref            |-----------------+-------------+----^----+  |
-                          |  | V_GS/R, start-up |--------+                           |       |
-                          |  +------------------+        | bias          trim[5:0]   |       |
-                          |              vref 0.6 V ---->+----------+   done         |       |
-                          |              clk 50 kHz ---->| comparator|---------------+-------+
+                      +---^--------^--------+         | R_d shunt (cmp_en);  |  | trimdac |  |
+                  csa_rst |        | bias             | R_d, R_i switched    |  | 6 bit + |  |
+                          |  +-----+------------+     +----------^-----------+  | half LSB|  |
+                          |  | vtref            |----------------+-------------+----^----+  |
+                          |  | V_GS/R, start-up |--------+------------+             |       |
+                          |  +------------------+        | bias       | bias        |       |
+                          |              vref 0.6 V ---->+----------+ |  trim[5:0]  |       |
+                          |              clk 50 kHz ---->| comparator|-+-------------+-------+
                           |                              | preamp,   |  comp        |
                           |                              | StrongARM,|              |
                           |                              | NOR latch |              |
                           |                              +-----+-----+              |
-                          |                                    |            +-------+------+
-                          +------------------------------------+----------->| topqcal_logic|<- clk, rst_n
-                                                                            | (SV, d_cosim)|-> done
-                                                                            +--------------+
+                          |   tcode[3:0], tau_en, done   +-----+-----+              |
+                          |  --------------------------->| tautrim   |  tcmp        |
+                          |                              | replica   |-----------+  |
+                          |                              | R_i C, 2nd|           |  |
+                          |                              | comparator|           |  |
+                          |                              +-----------+           |  |
+                          |                                                 +----+--+-------+
+                          +------------------------------------------------>| topqcal_logic |<- clk, rst_n, tsel
+                                                                            | (SV, d_cosim) |-> done
+                                                                            +---------------+
 ```
 
 ## Results
 
-The CSA core is drawn (layout/csa.tcl, 63,497 um2 as `make test` prints it, DRC clean in KLayout and Magic, LVS matched), and every figure
-below simulates its extraction (capacitance only) with the other blocks as schematic with estimated wire loads.
-The figures come from the crossing record (`make record-crossings`, records/crossings.txt) on this revision,
-which runs the same benches as `make test` at the five locked corners and at six more crossings. Typical is tt,
-1.80 V, 27 C. slow_cold is ss, 1.71 V, -20 C with high R and C, fast_hot is ff, 1.89 V, 60 C with low R and C.
-slow_cold_lowrc (ss, 1.71 V, -20 C, low R and C) and fast_hot_highrc (ff, 1.89 V, 60 C, high R and C) are the
-two worst crossings of passives against transistors.
+The CSA core is drawn (layout/csa.tcl, 63,497 um2, DRC clean in KLayout and Magic, LVS matched), and every figure
+below simulates its extraction (capacitance only), with the other blocks as schematic with estimated wire loads.
+The figures come from the crossing record (`make record-crossings`, records/crossings.txt) on this revision, which
+runs the benches of `make test` at the five locked corners and at six more crossings, in both modes. Typical is
+tt, 1.80 V, 27 C. slow_cold is ss, 1.71 V, -20 C with high R and C, fast_hot is ff, 1.89 V, 60 C with low R and C.
+slow_cold_lowrc (ss, 1.71 V, -20 C, low R and C) and fast_hot_highrc (ff, 1.89 V, 60 C, high R and C) are the two
+worst crossings of passives against transistors. The pulse, linearity, noise and loop benches first run the
+shaping-time search at their corner and then measure at the code it finds; the channel bench runs both searches.
 
-| Row | Limit | tt | slow_cold | fast_hot | slow_cold_lowrc | fast_hot_highrc | Status |
-|---|---|---|---|---|---|---|---|
-| Peak for 150,000 e-, whole channel after trim (mV) | 285 to 315 at tt, 240 to 360 | 296.6 | 269.4 | 323.4 | 317.2 | 272.2 | met |
-| INL, 3,000 to 150,000 e- (% of 300 mV) | at most 1 | 0.40 | 0.40 | 0.42 | 0.82 | 0.25 | met |
-| Peaking time (us) | 1.6 to 2.6 | 2.07 | 2.22 | 1.89 | 1.61 | 2.58 | met |
-| ENC, 20 pF and 1 nA, estimate from .noise (e- rms) | at most 1000 (stretch 600 at tt) | 640 | 620 | 651 | 568 | 705 | met; stretch missed |
-| Baseline error 24 cycles after reset, whole channel (mV) | at most 6 | 1.22 | 0.48 | 1.02 | 1.08 | 1.50 | met |
-| Offset before trim, mid code (mV) | quoted | -14.9 | -27.6 | -4.0 | -27.8 | -5.9 | quoted |
-| Offset after trim (mV) | quoted | -1.22 | +0.48 | +1.02 | +1.08 | -1.50 | quoted |
-| Trim code | | 28 | 25 | 30 | 25 | 31 | |
-| Baseline error, 20 mismatch samples at tt, trim bench (mV), from `make test` | at most 6 | 0.007 to 1.89 | | | | | met |
-| Baseline after a 1 us supply step from 1.8 V to 1.79, 1.81, 1.71 and 1.89 V at tt (mV), own rows | at most 6 | 1.24 to 4.11 | | | | | met |
-| CSA loop phase margin with 20 pF (deg) | at least 55 | 99.2 | 97.9 | 101.2 | 99.6 | 99.0 | met |
-| CSA loop phase margin in reset with 20 pF (deg), own row | at least 55 | 90.4 | 87.5 | 91.7 | 90.6 | 90.2 | met |
-| Reference start-up, 10 us and 1 ms ramps (ratio) | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| Supply power after calibration, from a transient (mW) | at most 1.2 at tt | 0.866 | 0.801 | 0.971 | 1.068 | 0.711 | met |
-| Distance from baseline 25 us after full scale (mV) | stretch, at most 3 | 57.5 | 66.5 | 42.2 | 23.9 | 84.7 | stretch missed |
-| CSA within 1 mV of its final value after rst_n (us) | plan: 320 | 360 | 415 | 474 | 331 | 435 | the search does not see it (`make record-settle`) |
+2 us mode (tsel low):
+
+| Row | Limit | tt | slow_cold | fast_hot | slow_cold_lowrc | fast_hot_highrc | Status | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Shaping-time code found |  | 5 | 2 | 8 | 11 | 0 |  |  |
+| Peak for 150,000 e-, whole channel after trim (mV) | 285 to 315 at tt, 240 to 360 | 295.8 | 268.0 | 320.9 | 316.3 | 269.8 | met | channel |
+| INL, 3,000 to 150,000 e- (% of 300 mV) | at most 1 | 0.41 | 0.42 | 0.42 | 0.80 | 0.25 | met | linearity |
+| Peaking time (us) | 1.6 to 2.6; own 1.85 to 2.25 | 2.01 | 1.91 | 2.05 | 1.93 | 2.07 | met | pulse |
+| ENC, 20 pF and 1 nA, estimate from .noise (e- rms) | at most 1000 (stretch 600 at tt) | 637 | 606 | 659 | 583 | 680 | met; stretch missed | enc |
+| Baseline error 24 cycles after reset, whole channel (mV) | at most 6 | 1.03 | 0.59 | 1.26 | 1.11 | 1.23 | met | channel |
+| Offset before trim, mid code (mV) | quoted | -15.0 | -27.5 | -3.9 | -27.8 | -5.2 | quoted | channel |
+| Offset after trim (mV) | quoted | -1.03 | +0.59 | +1.26 | +1.11 | -1.23 | quoted | channel |
+| Trim code |  | 28 | 25 | 30 | 25 | 31 |  | channel |
+| CSA loop phase margin with 20 pF (deg) | at least 55 | 99.9 | 98.7 | 101.9 | 99.9 | 100.1 | met | loop |
+| CSA loop phase margin in reset with 20 pF (deg), own row | at least 55 | 91.0 | 88.2 | 92.7 | 91.0 | 90.8 | met | loop_reset |
+| Supply power after calibration, from a transient (mW) | at most 1.2 at tt | 0.866 | 0.801 | 0.971 | 1.068 | 0.711 | met | channel |
+| Distance from baseline 25 us after full scale (mV) | stretch, at most 3 | 53.1 | 49.5 | 50.8 | 41.4 | 56.3 | stretch missed | pulse |
+| Replica time constant against its target (%), own row | -7 to +1.5 | -3.1 | -4.7 | -4.8 | -5.4 | -3.1 | met | tautrim |
+
+1 us mode (tsel high):
+
+| Row | Limit | tt | slow_cold | fast_hot | slow_cold_lowrc | fast_hot_highrc | Status | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Peak for 150,000 e-, whole channel after trim (mV) |  | 289.6 | 264.7 | 310.8 | 312.5 | 260.1 |  | channel |
+| INL (% of 300 mV), own row | at most 1 | 0.31 | 0.30 | 0.35 | 0.81 | 0.15 | met | linearity |
+| Peaking time (us), own row | 0.8 to 1.3 | 1.03 | 0.98 | 1.06 | 0.91 | 1.14 | met | pulse |
+| ENC, estimate from .noise (e- rms), own row | at most 1000 | 572 | 540 | 591 | 515 | 619 | met | enc |
+| Baseline error, whole channel (mV) | at most 6 | 1.20 | 0.45 | 0.80 | 1.04 | 1.50 | met | channel |
+| Distance from baseline 12.5 us after full scale (mV) | stretch, at most 3 | 46.6 | 43.4 | 45.6 | 41.3 | 47.2 | stretch missed | pulse |
+
 
 Across the six other crossings (ss and ff at 1.71 V, ss hot with high R and C, tt with high and low R and C, ss
-cold at 1.71 V) the same record gives peaking 1.61 to 2.58 us, INL at most 0.82%, ENC 568 to 706 e-, baseline error
-at most 1.92 mV, phase margin 97.9 to 101.5 degrees and 87.5 to 91.8 degrees in reset. The real-number model (model/), the search logic's
-self-checking bench and Icarus reset test (benches/logic/) and the OpenROAD flow of topqcal_logic (flow/) are command
-benches of `make test`; their figures, with the ENC against detector capacitance, are in the datasheet
-(doc/datasheet.md). Stretch rows gate nothing and are printed as measured.
+cold at 1.71 V) the same record gives, with tsel low, peaking 1.905 to 2.054 us on the channel bench at every one
+of the eleven corners, INL at most 0.80%, ENC 583 to 683 e-, baseline error at most 2.15 mV, phase margin 98.7 to
+102.2 degrees and 88.2 to 92.7 degrees in reset. With tsel high the channel peaks at 0.914 to 1.121 us; the 1 us
+mode misses the 0.95 us that the record aims at by 0.036 us at slow_cold_lowrc (its own row, 0.8 to 1.3 us, is
+met), and the reset-loop run at fast_hot_highrc with tsel high found no unity crossing and printed no figure (a
+listed miss of the record). The real-number model (model/), the logic's self-checking bench and Icarus reset test
+(benches/logic/) and the OpenROAD flow of topqcal_logic (flow/) are command benches of `make test`; their figures
+are in the datasheet (doc/datasheet.md). Stretch rows gate nothing and are printed as measured.
 
 Review records, on the extracted CSA with the other blocks as schematic, from the make target named (the text of
-each run is in records/; misses are kept as printed):
+each run is in records/; misses are kept as printed). The records marked "previous revision" were made before the
+shaping-time trim and have not been rerun on this revision; the blocks they exercise are the same except for the
+switched resistors in the shaper.
 
 | Record | Corners | Result | Run |
 |---|---|---|---|
-| Every block's shortest bench at the crossings | five locked corners and six crossings | every binding row met at all eleven (table above) | `make record-crossings` |
-| Search with and without the CSA | five locked corners | trim bench (no CSA) and channel land the same codes, 28, 25, 30, 25 and 31, final baselines within 0.4 mV | `make record-settle` |
-| Supply steps in 1 us after calibration | tt to 1.71, 1.79, 1.81 and 1.89 V; slow_cold to 1.80 and 1.89 V; fast_hot to 1.71 and 1.80 V | out at most 5.5 mV from vref, baseline error included (limit 6 mV) | `make record-supplystep` |
-| Leakage steps of 2% (20 pA), both signs | five locked corners | leakage loop 61.8 to 73.0 deg from the overshoot, settled in 87 to 233 us | `make record-leakstep` |
-| Power-up over 4 ms from 10 us and 1 ms ramps | tt, slow_cold, fast_hot | same code and baseline for both ramps (0.47 to 1.22 mV after trim), csa_out drifts under 0.01 mV to the end | `make record-powerup` |
-| M_f, its replica and preset, 20 fixed-seed mismatch samples | tt | csa_out at rest 0.557 to 0.579 V, peak 294.7 to 298.5 mV, peaking 2.03 to 2.11 us | `make record-mfseeds` |
-| Over-range and full-scale return | slow_cold at 300,000 e-; tt, slow_cold, fast_hot at full scale | twice full scale: CSA within 10 mV after 485 us, out within 3 mV after 222 us, a 15,000 e- probe 2 ms later reads 1.00 of its height alone; full scale: out within 3 mV after 151 to 172 us, a probe 300 us later reads 0.98 | `make record-overrange` |
-| Two full-scale pulses 100 us apart | tt, slow_cold, fast_hot | second pulse starts 65 to 66 mV below the baseline; its height from its own start is 0.99 of a single pulse | `make record-doublepulse` |
-| Loop gain at three csa_out levels | tt, slow_cold, fast_hot | phase margin 97.9 to 101.5 deg, loop gain at 50 kHz 15.0 to 17.2 dB up to 1.17 V | `make record-loopgain` |
-| Baseline servo loop | five locked corners, search off and on | 90.9 to 101.3 deg; the bench's copy check misses at slow_cold with the search on (0.40 mV against 0.1 mV, a row meant for the search off) | `make record-servo` |
-| Reference core loop | five locked corners | 53.2 to 73.2 deg, gain margin 6.1 to 12.6 dB | `make record-vtref-loop` |
-| Comparator block with bias at nominal, +12%, -9%, +37% and -24% | five locked corners | every decision right and held, trip point within 0.001 mV, 3.6 to 4.0 uA enabled | `make record-comparator-block` |
-| Comparator trip point, 20 mismatch seeds | tt | 3 sigma 1.36 mV against the 2 mV budget | `make record-comparator-offset` |
-| Comparator on the real out network | tt, slow_cold, fast_hot | trip point within 0.001 mV; kick at most 0.075 mV on out and 0.21 mV on vref | `make record-comparator` |
-| Trim case 0.95 LSB past a code boundary | tt | expected code 27, +0.40 LSB after trim (LSB 4.2 mV) | `make record-trimcase` |
-| DAC sweep of all 64 codes, without mismatch | tt, slow_cold, fast_hot | LSB 175.0 to 176.3 nA, monotonic, half cell 0.47 to 0.48 LSB, output resistance 149 to 191 MOhm | `make record-trimdac` |
-| Channel with rst_n low for 10 ms | tt | miss: the run ends, but csa_out never rises 1 mV above its final value after rst_n, so the settle measure, which needs both crossings, finds nothing and the deck prints no figures | `make record-longreset` |
+| Every block's shortest bench at the crossings, both modes | five locked corners and six crossings | tables above | `make record-crossings` |
+| Channel with rst_n low for a long time | tt | 1 ms: tcode 5, trim 28, 1.03 mV after trim, csa_out within 1 mV of its final value 458 us after rst_n rises (the settling measure now works from either side); 10 ms: the run did not finish within 90 minutes (listed miss) | `make record-longreset` |
+| Reference core loop | five locked corners | 51.8 to 72.4 deg, gain margin 5.9 to 12.4 dB | `make record-vtref-loop` |
+| Baseline servo loop | five locked corners, search off and on | 91.2 to 101.5 deg; the bench's copy check reads 7e-9 mV or less | `make record-servo` |
+| Search with and without the CSA | five locked corners | previous revision: same codes on both | `make record-settle` |
+| Supply steps in 1 us after calibration | tt, slow_cold, fast_hot | previous revision: at most 5.5 mV from vref (the tt steps are own rows of `make test` on this revision) | `make record-supplystep` |
+| Leakage steps of 2% (20 pA), both signs | five locked corners | previous revision: leakage loop 61.8 to 73.0 deg | `make record-leakstep` |
+| Power-up over 4 ms from 10 us and 1 ms ramps | tt, slow_cold, fast_hot | previous revision: same code and baseline for both ramps | `make record-powerup` |
+| M_f, its replica and preset, 20 mismatch samples | tt | previous revision: peak 294.7 to 298.5 mV | `make record-mfseeds` |
+| Over-range and full-scale return | slow_cold; tt, slow_cold, fast_hot | previous revision: out within 3 mV after 151 to 222 us | `make record-overrange` |
+| Two full-scale pulses 100 us apart | tt, slow_cold, fast_hot | previous revision: second pulse starts 65 to 66 mV low | `make record-doublepulse` |
+| Loop gain at three csa_out levels | tt, slow_cold, fast_hot | previous revision: 15.0 to 17.2 dB at 50 kHz | `make record-loopgain` |
+| Comparator block, offset, and on the real out network | five, tt, three corners | previous revision: trip point within 0.001 mV, 3 sigma 1.36 mV | `make record-comparator-block`, `-offset`, `make record-comparator` |
+| Trim case and DAC sweep | tt; tt, slow_cold, fast_hot | previous revision: +0.40 LSB; LSB 175 to 176 nA, monotonic | `make record-trimcase`, `make record-trimdac` |
+| ENC against detector capacitance | five locked corners | previous revision, 2 us mode only | `make record-enc-cdet` |
 
 ![CSA core as drawn](doc/csa_layout.png)
 ![Channel at tt](doc/channel_tt.png)
-![Pulse at the locked corners](doc/pulse_corners.png)
+![Pulse at the locked corners, 2 us mode](doc/pulse_corners.png)
+![Pulse at the locked corners, 1 us mode](doc/pulse_corners_1us.png)
 ![ENC against detector capacitance](doc/enc_cdet.png)
 
 The layout plot is drawn by layout/png.py (`make layout-png`), the others by doc/plots.py (`make plots`) through
-ImageMagick, from the pulse runs of `make test` and a channel run at tt on this revision.
+ImageMagick, from the runs of `make test` and records/enc_cdet.txt.
 
 ## Ports
 
@@ -108,8 +133,9 @@ ImageMagick, from the pulse runs of `make test` and a channel run at tt on this 
 | out | analog out | baseline on vref after trim, +300 mV full scale | shaped pulse for the ADC (2 pF) |
 | vref | analog in | 0.6 V | baseline reference, gate loads only |
 | clk | digital in | 50 kHz, 0 to vdd | search and comparator clock |
-| rst_n | digital in | low during power-up | resets the CSA and starts the search |
-| done | digital out | high after the search | code frozen, comparator off, half-LSB cell on |
+| rst_n | digital in | low during power-up | resets the CSA and starts both searches |
+| tsel | digital in | static, 0 to vdd | low: 2 us peaking; high: 1 us. Latched while rst_n is low, so a change of mode takes a new calibration |
+| done | digital out | high after calibration | codes frozen, both comparators and the replica off, half-LSB cell on |
 
 The SPICE top `spice/topqcal.spice` holds the analog blocks. topqcal_logic (`rtl/topqcal_logic.sv`, with one file in
 rtl/ for the reset and wait, the shaping-time search and the baseline search) owns rst_n, tsel and done and drives
@@ -120,7 +146,7 @@ logic through ngspice's d_cosim with a library built by Verilator (`ngspice vlng
 
 Two commands, from the repository root:
 
-    make channel    # the whole channel at typical: supply ramp, trim, then a 150,000 electron pulse
+    make channel    # the whole channel at typical: supply ramp, both searches, then a 150,000 electron pulse
     make test       # signoff run on every configuration in signoff/, then the pending list
 
 `make logic` runs the search logic's bench and reset test in Icarus, `make flow` takes topqcal_logic through the

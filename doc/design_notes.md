@@ -144,6 +144,67 @@ These come from `signoff sim` runs on the extracted CSA unless marked as schemat
   wiring adds to C_f, and the typical peak fell from 299 to 285 mV. C_f went from 3.9 to 3.8 um square, and
   the pulse bench gives 296.6 mV at tt.
 
+## Shaping-time trim and the 1 us mode
+
+The figures in this section come from ngspice runs of the benches named, on the extracted CSA, at the corner
+named. Those marked "hand run" were made outside signoff with the same kit files and the same netlists, while the
+circuit was being sized; the others are `signoff sim` runs of the committed files.
+
+- **The switches' junctions at i slowed the integrator.** With the switched segments of R_i at the i end, the
+  transmission gates added their junctions and channels to C_i, and the pulse at code 6 (nominal R) peaked at
+  2.33 us instead of 2.07 us, with the peak 3% low (hand run, tt). The switched segments of R_i now sit at d and
+  those of R_d at v_b, where 3 pF and 5 pF swamp them; d rises at most 0.13 V above a 1.71 V supply, too little to
+  open a junction. C_dg went from 0.82 to 0.70 pF in the same change to bring the peak back to 296 mV; the two
+  changes were made together, so their shares of the gain are not separated.
+- **Enabling the second comparator at each charge kicked the replica by 0.1 V.** The preamp's tail switch
+  couples through the 400 um2 input pair's gate, and the replica node jumped from 0.342 to 0.45 V within 2 us
+  of tau_en rising (hand run, tt). The comparator is now enabled and biased from reset until done, and only the
+  charge path follows tau_en. The threshold node still moves by about 2 mV while the node charges, as the input
+  pair's gate charge shifts from one side to the other; it is the same at every code and corner.
+- **The comparator's input capacitance is not flat below its input range.** With inn at 0.5 V, inp sees 2.1 pF
+  at 0 V, 0.48 to 1.04 pF at 0.2 V depending on the corner, and 0.1 to 0.8 pF between 0.3 and 0.55 V, where
+  tt, ss and ff agree within a few percent (hand runs, AC at 10 kHz). The replica therefore charges from a start
+  level of 4/21 of vdd towards 8/21 and is compared at 6/21, all inside that range, and its 11.9 pF makes the
+  comparator's share about 3%.
+- **Gate oxide on the replica node would be depleted.** An nfet_01v8 with its gate on a node at 0 to 0.5 V gives
+  113 to 285 fF for 50 um2, against 389 fF at 1.3 V where the shaper's C_i sits (hand runs). With its gate on
+  vdd and its channel on the node it gives 463 to 513 fF over 0 to 0.6 V, equal at tt, ss and ff within 0.5%.
+  The replica's oxide is built that way. A pfet_01v8 with its gate on the node lost 20% at 0.5 V at ss, -20 C.
+- **The search truncates.** The logic keeps the largest code whose replica is still short of its target, so the
+  code found is up to one step below the nearest one. The replica's capacitance is sized so that its target sits
+  half a step above the code nearest the 2.05 us centre, which turns the truncation into rounding at tt.
+- **The shaper's MIM share.** Moving the MIM corner alone (cap high, R typical) moved the peaking by 2.2% and the
+  R corner alone by 13% (hand runs, tt), so the MIM carries about 0.23 of the time constant that sets the
+  peaking, and the replica's capacitor is 2.6 pF of MIM in about 11.9 pF.
+- **d_cosim failing to load its library is not an ngspice error.** A deck whose $ROOT was left unexpanded ran
+  on without the logic: tau_en never rose and the code stayed at 0. The command bench counts "cannot open" and
+  "failed" lines of the log as failures.
+- **signoff requires each cell's schematic to hold every subcircuit it uses** other than listed cells, so the
+  switched resistor that the shaper and tautrim share is a cell of its own (spice/rtrim.spice).
+- **ngspice keeps the last .param of a name.** A parameter written after a deck's own .param line does not
+  override it, so the command bench replaces the value in the deck's line instead.
+- **A gmin-stepping warning is not a failure.** The first crossing record lost ten runs at fast_hot_highrc and one
+  at ff_hot_lowv_lowrc because the command bench took "Warning: Dynamic gmin stepping failed" for an error,
+  although true gmin stepping then found the operating point. Warning lines no longer count, and those runs were
+  made again (appended to the record).
+- **The CSA in reset has a second operating point with csa_out at the supply.** At fast_hot_highrc the
+  loop_reset deck's operating point (direct Newton, then gmin stepping after a warning) landed at csa_out = 1.884 V
+  and the loop read 98.5 degrees about that false point (crossing record). The channel never goes there from its
+  supply ramp. The deck now sets csa_out and in near 0.45 V and skips the direct Newton step, which gives 0.428 V
+  and 90.8 degrees, as the previous revision had, and it prints no figures when csa_out is more than 100 mV from
+  in. With tsel high at the same corner that deck still found no unity crossing and printed nothing; this is
+  listed in the record and not mended (the reset loop's own row runs with tsel low).
+- **The long-reset record slowed down.** The replica's comparator now clocks through the whole reset, and the
+  10 ms reset run did not finish in the record's 90 minutes. With rst_n low for 1 ms the channel lands the same codes (tcode 5, trim 28) and csa_out is last more than 1 mV
+  from its final value 458 us after rst_n rises, the same as after a 20 us reset (`make record-longreset`, tt).
+- **The 1 us mode spreads more than the 2 us mode.** At the code that the search finds, the 2 us mode held
+  1.914 to 2.072 us over ten of the eleven corners while the 1 us mode spread over 0.914 to 1.140 us (hand runs
+  of the tautrim and pulse decks, f = 0.39). If the 1 us mode kept a fixed fraction of the part that scales with
+  R, the part that does not would be 0.03 us at slow_cold_lowrc and 0.32 us at fast_hot_highrc, so it is mostly
+  the CSA's rise, which slows with temperature. The resistors' body capacitance, which grows with their length
+  and not with their resistance, adds a code dependence in the same direction. The fraction f = 0.39 centres the
+  1 us mode; the crossing record below has the figures.
+
 ## Model and logic
 
 - **The DAC step shrinks across the codes**, from 4.51 mV between codes 0 and 16 to 3.93 mV between 48 and 63 at
@@ -181,10 +242,15 @@ M_f.
 
 ## Open
 
-- ENC is 640 e- at tt on the extracted CSA against the 600 e- stretch row (568 to 706 e- over the five locked
-  corners and the crossings).
-- The tail 25 us after a full-scale pulse is 24 to 85 mV against the 3 mV stretch row, for the reason above.
+- ENC is 637 e- at tt on the extracted CSA against the 600 e- stretch row (583 to 683 e- over the corners of the
+  crossing record in the 2 us mode, 515 to 615 e- in the 1 us mode).
+- The tail 25 us after a full-scale pulse is 41 to 55 mV against the 3 mV stretch row (2 us mode, crossing
+  record), for the reason above; in the 1 us mode 41 to 47 mV are left 12.5 us after full scale.
+- The 1 us mode peaks at 0.914 us at slow_cold_lowrc, under the 0.95 us that the crossing record aims at; its own
+  row (0.8 to 1.3 us) is met at the five locked corners.
+- After done the replica, its dividers and its comparator draw only leakage: 0.4 to 4 nA at tt and the cold
+  corners, 185 to 282 nA at 60 C on ff (tautrim bench in the crossing record).
 - The comparator's trip point has a 3 sigma of 1.36 mV over 20 mismatch samples, inside its 2 mV budget.
-- The servo bench's own copy check (its assembly of the shaper's subcircuits against the shaper cell) reads 0.40
-  mV at slow_cold with the search on, against 0.1 mV. Its row is meant for the search off, and there it reads
-  under 2e-9 mV at every locked corner. The servo's margin at slow_cold with the search on is 95 degrees.
+- The servo bench's own copy check read 0.40 mV at slow_cold with the search on in the record of the previous
+  revision. On this revision it reads 7e-9 mV or less at all five locked corners with the search on and off, and
+  the servo has 91.2 to 101.5 degrees (`make record-servo`).
