@@ -149,8 +149,9 @@ Two commands, from the repository root:
     make channel    # the whole channel at typical: supply ramp, both searches, then a 150,000 electron pulse
     make test       # signoff run on every configuration in signoff/, then the pending list
 
-`make logic` runs the search logic's bench and reset test in Icarus, `make flow` takes topqcal_logic through the
-OpenROAD flow into build/flow, and `make model-test` runs the model bench's own tests.
+`make logic` runs the logic's bench and reset test in Icarus, `make flow` takes topqcal_logic through the OpenROAD
+flow into build/flow, and `make model-test` and `make bench-test` run the model bench's and the command bench's own
+tests.
 
 `make records` reruns the review records kept in records/ (the table above). They take longer than CI, about an
 hour on this machine with three of them side by side. `make layout` draws the CSA core into build/layout/csa.gds,
@@ -163,8 +164,13 @@ compiler, and
 reports SIGNOFF PASS, OPEN or FAIL. Only SIGNOFF PASS is signed off; OPEN means that everything failing is on
 signoff/pending. The kit is SKY130 (sky130A) under $PDK_ROOT.
 
-CI (`.ci/run`) installs make and g++ if they are missing, builds from source and runs `make test`. A clean-clone run
-on this 8-core machine took 910 s, against the 30 minutes CI aims at.
+CI (`.ci/run`) installs make and g++ if they are missing, builds from source and runs `make test`, which also runs
+the command bench's and the model bench's own tests (`make bench-test`, `make model-test`). The last complete
+clean-clone run on this 8-core machine, on the revision before the model's replica threshold was fitted, took about
+2,450 s, over the 30 minutes that CI aims at: the benches that first run the shaping-time search, the 1 us rows and
+the model in both modes added about 25 minutes of simulation to the 910 s of the previous revision. It ended SIGNOFF
+PASS on the CSA configuration and SIGNOFF FAIL on topqcal, because the model bench's search landed one code away
+from the circuit's at three corners; that is mended in the current revision.
 
 ## Layout of the repository
 

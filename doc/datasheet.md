@@ -69,7 +69,9 @@ model. The corners are the five locked ones:
 | fast_hot_highrc | ff | 1.89 V | 60 C | high |
 
 The runs are the crossing record (`make record-crossings`), which runs the benches of `make test` at these corners
-in both modes, and the records named in the text. The model bench fits the real-number model (model/topqcal_model.sv) to block
+in both modes, and the records named in the text. The model rows come from the model bench: tt and fast_hot_highrc
+from the clean-clone CI run before the last model change, the other three from `signoff sim` of the model bench
+after it (that change only moves the replica threshold that the model's search uses). The model bench fits the real-number model (model/topqcal_model.sv) to block
 simulations at charges other than 75,000 e- at each corner and compares its peak at 75,000 e- with the transistor
 channel's. Its figures here come from `make test`.
 
@@ -95,11 +97,11 @@ channel's. Its figures here come from `make test`.
 | Supply power after calibration (mW) | 0.866 | 0.801 | 0.971 | 1.068 | 0.711 | at most 1.2 at tt | channel bench |
 | CSA phase margin with 20 pF (deg) | 99.9 | 98.7 | 101.9 | 99.9 | 100.1 | at least 55 | loop bench |
 | CSA phase margin in reset with 20 pF (deg) | 91.0 | 88.2 | 92.7 | 91.0 | 90.8 | at least 55 | loop_reset bench |
-| Model peak for 75,000 e-, against the transistor channel | MODEL_ROW | within 3% | model bench, model |
-| Model peaking time for 75,000 e-, 2 us and 1 us (us) | MODEL_PEAKING | 1.6 to 2.6 and 0.8 to 1.3, own rows | model bench, model |
+| Model peak for 75,000 e- against the transistor channel, 2 us / 1 us (%) | 0.06 / 0.25 | 0.11 / 0.31 | 0.01 / 0.25 | 0.22 / 0.17 | 0.25 / 0.19 | within 3% (2 us) | model bench, model |
+| Model peaking time for 75,000 e-, 2 us / 1 us (us) | 2.02 / 1.05 | 1.94 / 1.00 | 2.05 / 1.08 | 1.91 / 0.95 | 2.10 / 1.16 | 1.6 to 2.6 and 0.8 to 1.3, own rows | model bench, model |
 
-Across 20 mismatch samples at tt the trimmed baseline lands TRIM_RANGE mV from vref (trim bench in `make test`). A
-supply step of 1 us from 1.8 V to either end of its range after calibration moves out by at most SUPPLY_MAX mV at tt
+Across 20 mismatch samples at tt the trimmed baseline lands 0.33 to 2.78 mV from vref (trim bench in `make test`, the clean-clone CI run before the last model change). A
+supply step of 1 us from 1.8 V to either end of its range after calibration moves out by at most 4.85 mV at tt
 (`make test`); steps across the whole range at slow_cold and fast_hot moved it by at most 5.5 mV in the record of
 the previous revision (`make record-supplystep`). After done the replica, its dividers and its comparator draw
 leakage only, 0.4 to 4 nA at tt and the cold corners and up to 0.28 uA at 60 C on ff (tautrim bench, crossing

@@ -219,6 +219,16 @@ circuit was being sized; the others are `signoff sim` runs of the committed file
   120,000 e- at tt) cancels. A line through the origin gave 0.71% at tt. The model's peaking time is 1.1 to 1.6%
   longer than the circuit's. The model is linear, so its linearity record shows the clip and nothing of the
   circuit's INL.
+- **The model's search missed the circuit's code by one at three corners.** The circuit's replica decides about a
+  percent short of the ideal threshold (comparator offset, the fixed resistance in series with the chain), so a
+  code whose ideal time constant is 0.1% short was rejected by the circuit and kept by the model (slow_cold:
+  circuit 2, model 3). The model now takes the replica's threshold inside the bracket that the circuit's search
+  found (the clock's target where it lies inside), and lands the circuit's code at slow_cold, fast_hot and
+  slow_cold_lowrc in both modes (`signoff sim` of the model bench).
+- **The model's baseline fit is wrong at slow_cold.** In the same runs the trim fit gave an untrimmed offset of
+  -169 mV (2 us) and -42 mV (1 us) at slow_cold, where the circuit's channel shows -27.5 mV, and the model's own
+  baseline search then ended at trim codes 0 and 22 against the circuit's 25. No row covers the model's trim
+  code; this is open and not mended.
 - **Icarus 13** crashed on a conditional whose operand came from a genvar, and `$isunknown` on a concatenation
   returned 1 for known values inside an always block. The bench uses if/else and a reduction XOR instead.
 
