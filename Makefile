@@ -114,13 +114,10 @@ record-crossings: cosim layout
 	  signoff sim records/crossings.toml startup comparator_block tautrim \
 	    --corner $(CROSSING_CORNERS) -j 5 --out build/signoff/crossings.blocks; } | tee records/crossings.txt
 
-# Supply steps after calibration, 1 us edges: 10 mV and to either end of the range at typical, and across the
-# whole range from the two extreme corners.
+# Supply steps after calibration, 1 us edges: 10 mV both ways, then to 1.71 V and to 1.89 V, each with its step
+# back, at typical and at the two extreme corners.
 record-supplystep: cosim layout
-	{ $(RECORD_RUN) supplystep --corner tt --at vend=1.71,1.79,1.81,1.89 -j 4 --out build/signoff/review.supplystep.tt; \
-	  $(RECORD_RUN) supplystep --corner slow_cold --at vend=1.8,1.89 -j 2 --out build/signoff/review.supplystep.slow_cold; \
-	  $(RECORD_RUN) supplystep --corner fast_hot --at vend=1.71,1.8 -j 2 --out build/signoff/review.supplystep.fast_hot; } \
-	  | tee records/supplystep.txt
+	$(RECORD_RUN) supplystep --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/review.supplystep | tee records/supplystep.txt
 
 record-leakstep: layout
 	$(RECORD_RUN) leakstep --corner tt,slow_cold,fast_hot,slow_cold_lowrc,fast_hot_highrc --at dleak=20p,-20p -j 6 \

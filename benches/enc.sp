@@ -31,7 +31,7 @@ noise v(out) Vref_source dec 20 10 100meg
 setplot noise2
 let vnoise = onoise_total
 setplot noise1
-tran 10n 20u
+tran 10n 20u 0 50n
 meas tran base find v(out) at=9.9u
 meas tran vmax max v(out) from=10u to=20u
 let gain_uv_per_e = (vmax - base)/qe*1e6

@@ -20,6 +20,9 @@ Cadc out 0 2p
 Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done
 + tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal
 
+* KLU, and steps capped at 50 ns as in the pulse bench
+.option klu
+
 .control
 set num_threads=1
 save v(out)
@@ -37,7 +40,7 @@ while k < 6
   let q = charges[k]
   alterparam qe = $&q
   reset
-  tran 10n 20u
+  tran 10n 20u 0 50n
   meas tran base find v(out) at=9.9u
   meas tran vmax max v(out) from=10u to=20u
   let const.peaks[const.k] = vmax - base

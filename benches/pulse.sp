@@ -19,10 +19,13 @@ Cadc out 0 2p
 Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done
 + tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal
 
+* KLU, and steps capped at 50 ns: against a 10 ns cap the peak moved by 0.04% and the tail by 0.1% at tt.
+.option klu
+
 .control
 set num_threads=1
 save v(out) v(xdut.csa_out)
-tran 10n 40u
+tran 10n 40u 0 50n
 meas tran base find v(out) at=9.9u
 meas tran csa_dc find v(xdut.csa_out) at=9.9u
 meas tran vmax max v(out) from=10u to=30u

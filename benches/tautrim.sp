@@ -47,7 +47,7 @@ Xcopy vdd_copy 0 clk tau_m done_m tcode3 tcode2 tcode1 tcode0 tcmp_m ib_m tautri
 .include benches/search_logic.spice
 
 * The StrongARM regenerates in under a nanosecond. Trapezoidal steps ring on it and flip held decisions, so Gear and tight tolerances are used.
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1

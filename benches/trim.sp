@@ -7,7 +7,7 @@ baseline trim of the shaper output by the search logic, without the CSA, from a 
 .include benches/trim_circuit.spice
 
 * The StrongARM regenerates in under a nanosecond. Trapezoidal steps ring on it and flip held decisions, so Gear and tight tolerances are used.
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1

@@ -337,6 +337,8 @@ def channel_deck(title, header, netlist, runs, code, mode):
         "Xdut vdd 0 in out vref clk comp trim5 trim4 trim3 trim2 trim1 trim0 cmp_en csa_rst done",
         "+ tcode3 tcode2 tcode1 tcode0 tsel_q tau_en tcmp topqcal",
         "",
+        ".option klu",
+        "",
         ".control",
         "set num_threads=1",
         "save v(out) v(xdut.csa_out)",
@@ -344,7 +346,7 @@ def channel_deck(title, header, netlist, runs, code, mode):
     for k, (charge, step, stop, output) in enumerate(runs):
         if k:
             lines += [f"alterparam qe={charge}", "reset"]
-        lines += [f"tran {step} {stop}", f"wrdata {output} v(out) v(xdut.csa_out)", "destroy all"]
+        lines += [f"tran {step} {stop} 0 50n", f"wrdata {output} v(out) v(xdut.csa_out)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -413,6 +415,8 @@ def trim_deck(header, netlist, code, mode):
         lines.append(f"V{net} {net}_source 0 PWL({' '.join(points)})")
         lines.append(f"R{net} {net}_source {net} 1k")
     lines += [
+        "",
+        ".option klu",
         "",
         ".control",
         "set num_threads=1",
