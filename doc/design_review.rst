@@ -321,3 +321,64 @@ and say so. Figures are from the extracted CSA with the other blocks as schemati
      - Counted in the noise budget.
      - enc bench, contribution table
      - open, for the front-end rebuild
+
+Review of the trimmed and second shaping time
+---------------------------------------------
+
+The revision with the shaping-time trim and the 1 us mode was run through CI on a clean clone and its heaviest
+decks rerun alone with another solver and step cap. F1 and F2 are mended here; F3 and F4 go with the peak-and-hold
+stage, F5 and F6 with the front-end rebuild.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 18 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - F1
+     - CI took 3,267 s on 8 cores and about 18,600 CPU seconds, over the 7,200 s in which a 2-core machine must
+       land it.
+     - blocks every landing on a smaller machine
+     - KLU in the transient decks, a 50 ns step cap in the decks that start from an operating point, and the four
+       supply-step power-ups merged into one run with four steps and their returns. No row, corner, mode, sample
+       or fault was dropped.
+     - clean-clone ``.ci/run``, CPU seconds and wall time
+     - 6,753 CPU seconds and 1,372 s on 8 cores, SIGNOFF PASS on both configurations (README)
+   * - F2
+     - doc/pulse_corners_1us.png was missing and doc/pulse_corners.png showed the untrimmed revision.
+     - documents wrong
+     - Every plot redrawn from the clean-clone run that the README quotes.
+     - ``make plots``
+     - redrawn from that run
+   * - F3
+     - At slow_cold the model's trim fit gives an untrimmed offset far from the circuit's, and the model's own
+       search ends at code 0 against the circuit's 25.
+     - model wrong at a corner
+     - Fix the fit; own rows for the model's untrimmed offset and trim code at every locked corner in both modes.
+     - model bench
+     - open, for the peak-and-hold stage; the CI run still shows model code 0 at slow_cold (2 us) and 23 against
+       25 at slow_cold_lowrc (1 us)
+   * - F4
+     - Several datasheet and README records were made before the shaping-time trim.
+     - documents stale
+     - Rerun each record that the trim or the pdh can move.
+     - the records named
+     - open, for the peak-and-hold stage; the supply-step record is rerun on this revision
+   * - F5
+     - The 1 us mode peaks at 0.914 us at slow_cold_lowrc, and the reset-loop run at fast_hot_highrc with tsel high
+       found no unity crossing.
+     - risks the 1 us mode's margin
+     - Re-centre the 1 us mode on the rebuilt shaper and run the reset loop in both modes at every crossing.
+     - crossing record in both modes
+     - open, for the front-end rebuild
+   * - F6
+     - The shaping-time code lands at 0 at fast_hot_highrc and at 0 or 1 at the high-R crossings, with four codes
+       unused at the top.
+     - minor; risks the peaking window at high R
+     - Centre the code range on the corners once the replica is all MIM.
+     - tautrim bench at all eleven corners
+     - open, for the front-end rebuild

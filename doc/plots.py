@@ -116,7 +116,7 @@ def channel_plot():
     time, (csa_out, out, vref, done, *bits) = load(RUNS / "channel/tt/channel_waves.dat", 15)
     trim_bits, tcode_bits, tau_en = bits[:6], bits[6:10], bits[10]
     time = 1e6 * time
-    plot = Plot("Calibration at tt: shaping-time code, then out against vref and the trim code (extracted CSA)",
+    plot = Plot("Calibration at tt: tcode, then out against vref and the trim code (extracted CSA)",
                 "time after supply ramp start (us)", "out - vref (mV); codes", (0, 520), (-40, 40))
     plot.line(time, 1e3 * (out - vref), COLOURS[0], "out - vref")
     code = sum((bit > 0.9) * 2 ** (5 - k) for k, bit in enumerate(trim_bits))

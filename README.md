@@ -44,8 +44,9 @@ threshold-voltage current reference biases every block.
 
 The CSA core is drawn (layout/csa.tcl, 63,497 um2, DRC clean in KLayout and Magic, LVS matched), and every figure
 below simulates its extraction (capacitance only), with the other blocks as schematic with estimated wire loads.
-The figures come from the crossing record (`make record-crossings`, records/crossings.txt) on this revision, which
-runs the benches of `make test` at the five locked corners and at six more crossings, in both modes. Typical is
+The figures at the five locked corners come from the last clean-clone CI run (`.ci/run`, which runs `make test`)
+on this revision; the whole channel in the 1 us mode and the six other crossings come from the crossing record
+(`make record-crossings`, records/crossings.txt), which runs the same benches in both modes. Typical is
 tt, 1.80 V, 27 C. slow_cold is ss, 1.71 V, -20 C with high R and C, fast_hot is ff, 1.89 V, 60 C with low R and C.
 slow_cold_lowrc (ss, 1.71 V, -20 C, low R and C) and fast_hot_highrc (ff, 1.89 V, 60 C, high R and C) are the two
 worst crossings of passives against transistors. The pulse, linearity, noise and loop benches first run the
@@ -57,9 +58,9 @@ shaping-time search at their corner and then measure at the code it finds; the c
 |---|---|---|---|---|---|---|---|---|
 | Shaping-time code found |  | 5 | 2 | 8 | 11 | 0 |  |  |
 | Peak for 150,000 e-, whole channel after trim (mV) | 285 to 315 at tt, 240 to 360 | 295.8 | 268.0 | 320.9 | 316.3 | 269.8 | met | channel |
-| INL, 3,000 to 150,000 e- (% of 300 mV) | at most 1 | 0.41 | 0.42 | 0.42 | 0.80 | 0.25 | met | linearity |
-| Peaking time (us) | 1.6 to 2.6; own 1.85 to 2.25 | 2.01 | 1.91 | 2.05 | 1.93 | 2.07 | met | pulse |
-| ENC, 20 pF and 1 nA, estimate from .noise (e- rms) | at most 1000 (stretch 600 at tt) | 637 | 606 | 659 | 583 | 680 | met; stretch missed | enc |
+| INL, 3,000 to 150,000 e- (% of 300 mV) | at most 1 | 0.40 | 0.41 | 0.41 | 0.82 | 0.26 | met | linearity |
+| Peaking time (us) | 1.6 to 2.6; own 1.85 to 2.25 | 2.01 | 1.92 | 2.05 | 1.93 | 2.07 | met | pulse |
+| ENC, 20 pF and 1 nA, estimate from .noise (e- rms) | at most 1000 (stretch 600 at tt) | 637 | 605 | 659 | 583 | 680 | met; stretch missed | enc |
 | Baseline error 24 cycles after reset, whole channel (mV) | at most 6 | 1.03 | 0.59 | 1.26 | 1.11 | 1.23 | met | channel |
 | Offset before trim, mid code (mV) | quoted | -15.0 | -27.5 | -3.9 | -27.8 | -5.2 | quoted | channel |
 | Offset after trim (mV) | quoted | -1.03 | +0.59 | +1.26 | +1.11 | -1.23 | quoted | channel |
@@ -67,19 +68,19 @@ shaping-time search at their corner and then measure at the code it finds; the c
 | CSA loop phase margin with 20 pF (deg) | at least 55 | 99.9 | 98.7 | 101.9 | 99.9 | 100.1 | met | loop |
 | CSA loop phase margin in reset with 20 pF (deg), own row | at least 55 | 91.0 | 88.2 | 92.7 | 91.0 | 90.8 | met | loop_reset |
 | Supply power after calibration, from a transient (mW) | at most 1.2 at tt | 0.866 | 0.801 | 0.971 | 1.068 | 0.711 | met | channel |
-| Distance from baseline 25 us after full scale (mV) | stretch, at most 3 | 53.1 | 49.5 | 50.8 | 41.4 | 56.3 | stretch missed | pulse |
+| Distance from baseline 25 us after full scale (mV) | stretch, at most 3 | 53.2 | 49.6 | 50.9 | 41.5 | 56.4 | stretch missed | pulse |
 | Replica time constant against its target (%), own row | -7 to +1.5 | -3.1 | -4.7 | -4.8 | -5.4 | -3.1 | met | tautrim |
 
 1 us mode (tsel high):
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_cold_lowrc | fast_hot_highrc | Status | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Peak for 150,000 e-, whole channel after trim (mV) |  | 289.6 | 264.7 | 310.8 | 312.5 | 260.1 |  | channel |
-| INL (% of 300 mV), own row | at most 1 | 0.31 | 0.30 | 0.35 | 0.81 | 0.15 | met | linearity |
+| Peak for 150,000 e-, whole channel after trim (mV) |  | 289.6 | 264.7 | 310.8 | 312.5 | 260.1 |  | channel, crossing record |
+| INL (% of 300 mV), own row | at most 1 | 0.32 | 0.30 | 0.35 | 0.82 | 0.15 | met | linearity |
 | Peaking time (us), own row | 0.8 to 1.3 | 1.03 | 0.98 | 1.06 | 0.91 | 1.14 | met | pulse |
 | ENC, estimate from .noise (e- rms), own row | at most 1000 | 572 | 540 | 591 | 515 | 619 | met | enc |
-| Baseline error, whole channel (mV) | at most 6 | 1.20 | 0.45 | 0.80 | 1.04 | 1.50 | met | channel |
-| Distance from baseline 12.5 us after full scale (mV) | stretch, at most 3 | 46.6 | 43.4 | 45.6 | 41.3 | 47.2 | stretch missed | pulse |
+| Baseline error, whole channel (mV) | at most 6 | 1.20 | 0.45 | 0.80 | 1.04 | 1.50 | met | channel, crossing record |
+| Distance from baseline 12.5 us after full scale (mV) | stretch, at most 3 | 46.6 | 43.5 | 45.6 | 41.3 | 47.2 | stretch missed | pulse |
 
 
 Across the six other crossings (ss and ff at 1.71 V, ss hot with high R and C, tt with high and low R and C, ss
@@ -88,7 +89,9 @@ of the eleven corners, INL at most 0.80%, ENC 583 to 683 e-, baseline error at m
 102.2 degrees and 88.2 to 92.7 degrees in reset. With tsel high the channel peaks at 0.914 to 1.121 us; the 1 us
 mode misses the 0.95 us that the record aims at by 0.036 us at slow_cold_lowrc (its own row, 0.8 to 1.3 us, is
 met), and the reset-loop run at fast_hot_highrc with tsel high found no unity crossing and printed no figure (a
-listed miss of the record). The real-number model (model/), the logic's self-checking bench and Icarus reset test
+listed miss of the record). The crossing record was made before the benches moved to KLU and a 50 ns step cap;
+at the five locked corners the CI run reads INL within 0.02 (percentage points) and peaking within 0.002 us of it,
+and the same codes, peaks and baselines on the channel bench. The real-number model (model/), the logic's self-checking bench and Icarus reset test
 (benches/logic/) and the OpenROAD flow of topqcal_logic (flow/) are command benches of `make test`; their figures
 are in the datasheet (doc/datasheet.md). Stretch rows gate nothing and are printed as measured.
 
@@ -104,7 +107,7 @@ switched resistors in the shaper.
 | Reference core loop | five locked corners | 51.8 to 72.4 deg, gain margin 5.9 to 12.4 dB | `make record-vtref-loop` |
 | Baseline servo loop | five locked corners, search off and on | 91.2 to 101.5 deg; the bench's copy check reads 7e-9 mV or less | `make record-servo` |
 | Search with and without the CSA | five locked corners | previous revision: same codes on both | `make record-settle` |
-| Supply steps in 1 us after calibration | tt, slow_cold, fast_hot | previous revision: at most 5.5 mV from vref (the tt steps are own rows of `make test` on this revision) | `make record-supplystep` |
+| Supply steps in 1 us after calibration, 10 mV both ways and to 1.71 V and 1.89 V, each with its step back | tt, slow_cold, fast_hot | 10 mV steps: at most 1.77 mV from vref; tt, to either end of the range: 4.77 mV; the 180 mV steps across the whole range at the extreme corners: 6.64 mV (slow_cold, up) and 7.64 mV (fast_hot, down), a listed miss of the 6 mV baseline window | `make record-supplystep` |
 | Leakage steps of 2% (20 pA), both signs | five locked corners | previous revision: leakage loop 61.8 to 73.0 deg | `make record-leakstep` |
 | Power-up over 4 ms from 10 us and 1 ms ramps | tt, slow_cold, fast_hot | previous revision: same code and baseline for both ramps | `make record-powerup` |
 | M_f, its replica and preset, 20 mismatch samples | tt | previous revision: peak 294.7 to 298.5 mV | `make record-mfseeds` |
@@ -165,12 +168,13 @@ reports SIGNOFF PASS, OPEN or FAIL. Only SIGNOFF PASS is signed off; OPEN means 
 signoff/pending. The kit is SKY130 (sky130A) under $PDK_ROOT.
 
 CI (`.ci/run`) installs make and g++ if they are missing, builds from source and runs `make test`, which also runs
-the command bench's and the model bench's own tests (`make bench-test`, `make model-test`). The last complete
-clean-clone run on this 8-core machine, on the revision before the model's replica threshold was fitted, took about
-2,450 s, over the 30 minutes that CI aims at: the benches that first run the shaping-time search, the 1 us rows and
-the model in both modes added about 25 minutes of simulation to the 910 s of the previous revision. It ended SIGNOFF
-PASS on the CSA configuration and SIGNOFF FAIL on topqcal, because the model bench's search landed one code away
-from the circuit's at three corners; that is mended in the current revision.
+the command bench's and the model bench's own tests (`make bench-test`, `make model-test`). The last clean-clone
+run, with an empty HOME on this 8-core machine, was made on the revision that moved the benches to KLU (commit
+0369051; the commits after it change documents, plots and records only). It took 1,372 s of wall time and 6,753 CPU
+seconds (user 6,593 s and sys 160 s, from `time .ci/run`), and ended SIGNOFF PASS on both configurations: the CSA's
+6 checks, and topqcal's 26 of 26 rows (911 s) and 5 of 5 faults (413 s). By the start and end times of each deck,
+the channel's five runs took about 1,600 s of it, the trim bench's 20 mismatch samples about 1,500 s, the model
+about 770 s and 400 s more as a fault, and linearity about 670 s.
 
 ## Layout of the repository
 

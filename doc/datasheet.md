@@ -68,42 +68,41 @@ model. The corners are the five locked ones:
 | slow_cold_lowrc | ss | 1.71 V | -20 C | low |
 | fast_hot_highrc | ff | 1.89 V | 60 C | high |
 
-The runs are the crossing record (`make record-crossings`), which runs the benches of `make test` at these corners
-in both modes, and the records named in the text. The model rows come from the model bench: tt and fast_hot_highrc
-from the clean-clone CI run before the last model change, the other three from `signoff sim` of the model bench
-after it (that change only moves the replica threshold that the model's search uses). The model bench fits the real-number model (model/topqcal_model.sv) to block
-simulations at charges other than 75,000 e- at each corner and compares its peak at 75,000 e- with the transistor
-channel's. Its figures here come from `make test`.
+The figures come from the last clean-clone CI run (`.ci/run`, which runs `make test` at these corners in both
+modes), except the whole channel in the 1 us mode, which `make test` does not run and the crossing record
+(`make record-crossings`) does, and the records named in the text. The model bench fits the real-number model
+(model/topqcal_model.sv) to block simulations at charges other than 75,000 e- at each corner and compares its peak
+at 75,000 e- with the transistor channel's.
 
 | Figure | tt | slow_cold | fast_hot | slow_cold_lowrc | fast_hot_highrc | Limit | Run |
 |---|---|---|---|---|---|---|---|
 | Shaping-time code found | 5 | 2 | 8 | 11 | 0 |  | tautrim bench |
 | Replica time constant against its target (%) | -3.1 | -4.7 | -4.8 | -5.4 | -3.1 | -7 to +1.5, own row | tautrim bench |
-| Gain, least-squares line, 2 us (uV/e-) | 1.975 | 1.789 | 2.144 | 2.113 | 1.803 |  | linearity bench |
-| Gain, least-squares line, 1 us (uV/e-) | 1.929 | 1.762 | 2.072 | 2.085 | 1.731 |  | linearity bench |
+| Gain, least-squares line, 2 us (uV/e-) | 1.976 | 1.789 | 2.144 | 2.113 | 1.803 |  | linearity bench |
+| Gain, least-squares line, 1 us (uV/e-) | 1.930 | 1.763 | 2.073 | 2.085 | 1.731 |  | linearity bench |
 | Peak for 150,000 e-, whole channel after trim, 2 us (mV) | 295.8 | 268.0 | 320.9 | 316.3 | 269.8 | 285 to 315 at tt, 240 to 360 | channel bench |
-| Peak for 150,000 e-, whole channel after trim, 1 us (mV) | 289.6 | 264.7 | 310.8 | 312.5 | 260.1 |  | channel bench |
-| Peaking time, 2 us (us) | 2.01 | 1.91 | 2.05 | 1.93 | 2.07 | 1.6 to 2.6; own 1.85 to 2.25 | pulse bench |
+| Peak for 150,000 e-, whole channel after trim, 1 us (mV) | 289.6 | 264.7 | 310.8 | 312.5 | 260.1 |  | channel bench, crossing record |
+| Peaking time, 2 us (us) | 2.01 | 1.92 | 2.05 | 1.93 | 2.07 | 1.6 to 2.6; own 1.85 to 2.25 | pulse bench |
 | Peaking time, 1 us (us) | 1.03 | 0.98 | 1.06 | 0.91 | 1.14 | 0.8 to 1.3, own row | pulse bench |
-| INL, 3,000 to 150,000 e-, 2 us (% of 300 mV) | 0.41 | 0.42 | 0.42 | 0.80 | 0.25 | at most 1 | linearity bench |
-| INL, 1 us (% of 300 mV) | 0.31 | 0.30 | 0.35 | 0.81 | 0.15 | at most 1, own row | linearity bench |
-| ENC, 20 pF and 1 nA, estimate from .noise, 2 us (e- rms) | 637 | 606 | 659 | 583 | 680 | at most 1000 | enc bench |
+| INL, 3,000 to 150,000 e-, 2 us (% of 300 mV) | 0.40 | 0.41 | 0.41 | 0.82 | 0.26 | at most 1 | linearity bench |
+| INL, 1 us (% of 300 mV) | 0.32 | 0.30 | 0.35 | 0.82 | 0.15 | at most 1, own row | linearity bench |
+| ENC, 20 pF and 1 nA, estimate from .noise, 2 us (e- rms) | 637 | 605 | 659 | 583 | 680 | at most 1000 | enc bench |
 | ENC, 1 us (e- rms) | 572 | 540 | 591 | 515 | 619 | at most 1000, own row | enc bench |
-| Distance from baseline 25 us after full scale, 2 us (mV) | 53.1 | 49.5 | 50.8 | 41.4 | 56.3 | stretch, 3 | pulse bench |
-| Distance from baseline 12.5 us after full scale, 1 us (mV) | 46.6 | 43.4 | 45.6 | 41.3 | 47.2 | stretch, 3 | pulse bench |
+| Distance from baseline 25 us after full scale, 2 us (mV) | 53.2 | 49.6 | 50.9 | 41.5 | 56.4 | stretch, 3 | pulse bench |
+| Distance from baseline 12.5 us after full scale, 1 us (mV) | 46.6 | 43.5 | 45.6 | 41.3 | 47.2 | stretch, 3 | pulse bench |
 | Baseline before trim, mid code, against vref (mV) | -15.0 | -27.5 | -3.9 | -27.8 | -5.2 |  | channel bench |
 | Baseline after trim, against vref (mV) | -1.03 | +0.59 | +1.26 | +1.11 | -1.23 | within 6 | channel bench |
 | Trim code | 28 | 25 | 30 | 25 | 31 |  | channel bench |
 | Supply power after calibration (mW) | 0.866 | 0.801 | 0.971 | 1.068 | 0.711 | at most 1.2 at tt | channel bench |
 | CSA phase margin with 20 pF (deg) | 99.9 | 98.7 | 101.9 | 99.9 | 100.1 | at least 55 | loop bench |
 | CSA phase margin in reset with 20 pF (deg) | 91.0 | 88.2 | 92.7 | 91.0 | 90.8 | at least 55 | loop_reset bench |
-| Model peak for 75,000 e- against the transistor channel, 2 us / 1 us (%) | 0.06 / 0.25 | 0.11 / 0.31 | 0.01 / 0.25 | 0.22 / 0.17 | 0.25 / 0.19 | within 3% (2 us) | model bench, model |
+| Model peak for 75,000 e- against the transistor channel, 2 us / 1 us (%) | 0.07 / 0.29 | 0.11 / 0.33 | 0.02 / 0.28 | 0.15 / 0.25 | 0.25 / 0.24 | within 3% (2 us) | model bench, model |
 | Model peaking time for 75,000 e-, 2 us / 1 us (us) | 2.02 / 1.05 | 1.94 / 1.00 | 2.05 / 1.08 | 1.91 / 0.95 | 2.10 / 1.16 | 1.6 to 2.6 and 0.8 to 1.3, own rows | model bench, model |
 
-Across 20 mismatch samples at tt the trimmed baseline lands 0.33 to 2.78 mV from vref (trim bench in `make test`, the clean-clone CI run before the last model change). A
-supply step of 1 us from 1.8 V to either end of its range after calibration moves out by at most 4.85 mV at tt
-(`make test`); steps across the whole range at slow_cold and fast_hot moved it by at most 5.5 mV in the record of
-the previous revision (`make record-supplystep`). After done the replica, its dividers and its comparator draw
+Across 20 mismatch samples at tt the trimmed baseline lands 0.33 to 2.78 mV from vref (trim bench, CI run). A
+supply step of 1 us from 1.8 V to either end of its range after calibration, or back, moves out by at most 4.77 mV
+at tt (CI run). A step of 180 mV across the whole range moves it by 6.64 mV at slow_cold (1.71 to 1.89 V) and
+7.64 mV at fast_hot (1.89 to 1.71 V), the largest 13 to 14 us after the step (`make record-supplystep`). After done the replica, its dividers and its comparator draw
 leakage only, 0.4 to 4 nA at tt and the cold corners and up to 0.28 uA at 60 C on ff (tautrim bench, crossing
 record).
 

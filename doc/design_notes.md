@@ -232,6 +232,28 @@ circuit was being sized; the others are `signoff sim` runs of the committed file
 - **Icarus 13** crashed on a conditional whose operand came from a genvar, and `$isunknown` on a concatenation
   returned 1 for known values inside an always block. The bench uses if/else and a reduction XOR instead.
 
+## Simulation cost
+
+The shaping-time revision took about 18,600 CPU seconds in CI, which a 2-core machine could not land. The benches
+now use KLU, and the decks that start from an operating point cap their steps at 50 ns instead of 10 ns. The four
+supply-step runs, each a whole power-up, are one run that calibrates once and then steps the supply four times.
+The clean-clone run that followed took 6,753 CPU seconds and 1,372 s on 8 cores (README). What we met on the way,
+each from a `signoff sim` run at tt:
+
+- **KLU and the step cap move the figures a little.** The pulse deck's peak moved by 0.04% and its tail by 0.1%;
+  INL moved by up to 0.02 percentage points (0.800 to 0.817% at slow_cold_lowrc), peaking by up to 0.002 us. The
+  pulse bench, with its shaping-time search, went from 102 to 35 s a run, linearity from 158 to 67 s and enc from
+  71 to 39 s (user time of one `signoff sim` in both modes, halved).
+- **A looser tolerance flips a comparator decision.** `reltol=1e-3` cut the trim deck from 41 to 32 s but ended
+  its search at code 27 instead of 28, 2.88 mV from vref instead of 1.26 mV. The decks that clock the comparators
+  keep `reltol=1e-4`. trtol 7 instead of 1 gave the same time points.
+- **The step cap does not help a deck that calibrates.** Each clock edge takes about 220 steps while the
+  comparators are enabled, and the cap acts only between edges: with a 400 ns cap the trim deck kept its 41 s.
+  After done it does help, so the supply-step run uses 400 ns, which gave the step errors of a 100 ns cap to four
+  digits and took 316 s against 4 x 425 s for the four runs before.
+- **The supply steps back to vdd are now measured too.** Each window runs from one step to the next, so it holds
+  the return. At tt the step back from 1.89 V moves out by 4.4 mV, about as far as the step to 1.71 V (4.8 mV).
+
 ## Rate limit
 
 A full-scale pulse leaves the CSA about 0.6 V up, and only M_f's small excess current (0.06 to 0.2 nA on C_f in
@@ -252,6 +274,10 @@ M_f.
 
 ## Open
 
+- A supply step of 180 mV in 1 us across the whole range after calibration moves out by 6.64 mV at slow_cold and
+  7.64 mV at fast_hot, past the 6 mV baseline window (supply-step record, the same with a 100 ns step cap). The
+  record of the revision before the shaping-time trim read 5.5 and 5.3 mV for the same steps. The own rows, 10 mV
+  and from 1.8 V to either end of the range at tt, are met (1.77 and 4.77 mV).
 - ENC is 637 e- at tt on the extracted CSA against the 600 e- stretch row (583 to 683 e- over the corners of the
   crossing record in the 2 us mode, 515 to 615 e- in the 1 us mode).
 - The tail 25 us after a full-scale pulse is 41 to 55 mV against the 3 mV stretch row (2 us mode, crossing
