@@ -258,7 +258,7 @@ and say so. Figures are from the extracted CSA with the other blocks as schemati
        steps of 0.04) that a replica of R_i C finds at power-up in cycles 4 to 11.
      - ``make record-crossings`` at all eleven corners in both modes; own rows peaking_trimmed (1.85 to 2.25 us)
        and tau_error at the five locked corners
-     - 2 us mode: peaking 1.905 to 2.054 us at all eleven corners (channel bench at the code it finds); codes 0 to 11; replica error -3.1 to -6.5% (``make record-crossings``)
+     - 2 us mode: peaking 1.905 to 2.049 us at all eleven corners (channel bench at the code it finds); codes 0 to 11; replica error -3.1 to -6.5% (``make record-crossings``)
    * - E4
      - The long-reset record's settling measure needs both 1 mV crossings and prints nothing when csa_out settles
        from one side.
@@ -288,7 +288,7 @@ and say so. Figures are from the extracted CSA with the other blocks as schemati
      - Replica capacitor of 2.6 pF MIM and gate oxide as nfet_01v8 with its gate on vdd and its channel on the node,
        inverted over the node's whole 0.33 to 0.65 V; the code covers 0.76 to 1.36 of nominal R.
      - tautrim and pulse benches at all eleven corners (``make record-crossings``)
-     - codes 0 to 11 over the eleven corners, replica error -3.1 to -6.5%, and the 2 us mode's peaking within 1.905 to 2.054 us at every one of them (``make record-crossings``)
+     - codes 0 to 11 over the eleven corners, replica error -3.1 to -6.5%, and the 2 us mode's peaking within 1.905 to 2.049 us at every one of them (``make record-crossings``)
    * - P4
      - Part of the peaking time does not scale with R, so halving the resistors does not give 1 us.
      - risks the 1 us mode's own rows

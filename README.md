@@ -44,13 +44,14 @@ threshold-voltage current reference biases every block.
 
 The CSA core is drawn (layout/csa.tcl, 63,497 um2, DRC clean in KLayout and Magic, LVS matched), and every figure
 below simulates its extraction (capacitance only), with the other blocks as schematic with estimated wire loads.
-The figures at the five locked corners come from the last clean-clone CI run (`.ci/run`, which runs `make test`)
-on this revision; the whole channel in the 1 us mode and the six other crossings come from the crossing record
-(`make record-crossings`, records/crossings.txt), which runs the same benches in both modes. Typical is
-tt, 1.80 V, 27 C. slow_cold is ss, 1.71 V, -20 C with high R and C, fast_hot is ff, 1.89 V, 60 C with low R and C.
-slow_cold_lowrc (ss, 1.71 V, -20 C, low R and C) and fast_hot_highrc (ff, 1.89 V, 60 C, high R and C) are the two
-worst crossings of passives against transistors. The pulse, linearity, noise and loop benches first run the
-shaping-time search at their corner and then measure at the code it finds; the channel bench runs both searches.
+The figures at the five locked corners come from the last clean-clone CI run (`.ci/run`, which runs `make test`) on
+this revision; the whole channel in the 1 us mode and the six other crossings come from the crossing record (`make
+record-crossings`, records/crossings.txt, also on this revision), which runs the same benches in both modes.
+Typical is tt, 1.80 V, 27 C. slow_cold is ss, 1.71 V, -20 C with high R and C, fast_hot is ff, 1.89 V, 60 C with
+low R and C. slow_cold_lowrc (ss, 1.71 V, -20 C, low R and C) and fast_hot_highrc (ff, 1.89 V, 60 C, high R and C)
+are the two worst crossings of passives against transistors. The pulse, linearity, noise and loop benches first run
+the shaping-time search at their corner and then measure at the code it finds; the channel bench runs both
+searches.
 
 2 us mode (tsel low):
 
@@ -75,7 +76,7 @@ shaping-time search at their corner and then measure at the code it finds; the c
 
 | Row | Limit | tt | slow_cold | fast_hot | slow_cold_lowrc | fast_hot_highrc | Status | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Peak for 150,000 e-, whole channel after trim (mV) |  | 289.6 | 264.7 | 310.8 | 312.5 | 260.1 |  | channel, crossing record |
+| Peak for 150,000 e-, whole channel after trim (mV) |  | 289.6 | 264.7 | 310.8 | 312.5 | 259.9 |  | channel, crossing record |
 | INL (% of 300 mV), own row | at most 1 | 0.32 | 0.30 | 0.35 | 0.82 | 0.15 | met | linearity |
 | Peaking time (us), own row | 0.8 to 1.3 | 1.03 | 0.98 | 1.06 | 0.91 | 1.14 | met | pulse |
 | ENC, estimate from .noise (e- rms), own row | at most 1000 | 572 | 540 | 591 | 515 | 619 | met | enc |
@@ -83,17 +84,17 @@ shaping-time search at their corner and then measure at the code it finds; the c
 | Distance from baseline 12.5 us after full scale (mV) | stretch, at most 3 | 46.6 | 43.5 | 45.6 | 41.3 | 47.2 | stretch missed | pulse |
 
 
-Across the six other crossings (ss and ff at 1.71 V, ss hot with high R and C, tt with high and low R and C, ss
-cold at 1.71 V) the same record gives, with tsel low, peaking 1.905 to 2.054 us on the channel bench at every one
-of the eleven corners, INL at most 0.80%, ENC 583 to 683 e-, baseline error at most 2.15 mV, phase margin 98.7 to
-102.2 degrees and 88.2 to 92.7 degrees in reset. With tsel high the channel peaks at 0.914 to 1.121 us; the 1 us
-mode misses the 0.95 us that the record aims at by 0.036 us at slow_cold_lowrc (its own row, 0.8 to 1.3 us, is
-met), and the reset-loop run at fast_hot_highrc with tsel high found no unity crossing and printed no figure (a
-listed miss of the record). The crossing record was made before the benches moved to KLU and a 50 ns step cap;
-at the five locked corners the CI run reads INL within 0.02 (percentage points) and peaking within 0.002 us of it,
-and the same codes, peaks and baselines on the channel bench. The real-number model (model/), the logic's self-checking bench and Icarus reset test
-(benches/logic/) and the OpenROAD flow of topqcal_logic (flow/) are command benches of `make test`; their figures
-are in the datasheet (doc/datasheet.md). Stretch rows gate nothing and are printed as measured.
+Over all eleven corners of the crossing record (the five locked ones, ss cold and ff hot at 1.71 V, ff hot at 1.71
+V with low R and C, ss hot at 1.71 V with high R and C, and tt with high and with low R and C), with tsel low, the
+channel bench peaks at 1.905 to 2.049 us (the pulse bench at 1.916 to 2.074 us), INL is at most 0.82%, ENC 583 to
+683 e-, the baseline error at most 2.15 mV, and the phase margin 98.7 to 102.2 degrees and 88.2 to 92.7 degrees in
+reset. With tsel high the channel peaks at 0.914 to 1.121 us. The 1 us mode misses the 0.95 us that the record aims
+at by 0.036 us at slow_cold_lowrc (its own row, 0.8 to 1.3 us, is met), and the reset-loop run at fast_hot_highrc
+with tsel high finds no unity crossing and prints no figure (a listed miss of the record). At the five locked
+corners the record and the CI run print the same figures. The real-number model (model/), the logic's self-checking
+bench and Icarus reset test (benches/logic/) and the OpenROAD flow of topqcal_logic (flow/) are command benches of
+`make test`; their figures are in the datasheet (doc/datasheet.md). Stretch rows gate nothing and are printed as
+measured.
 
 Review records, on the extracted CSA with the other blocks as schematic, from the make target named (the text of
 each run is in records/; misses are kept as printed). The records marked "previous revision" were made before the

@@ -81,7 +81,7 @@ at 75,000 e- with the transistor channel's.
 | Gain, least-squares line, 2 us (uV/e-) | 1.976 | 1.789 | 2.144 | 2.113 | 1.803 |  | linearity bench |
 | Gain, least-squares line, 1 us (uV/e-) | 1.930 | 1.763 | 2.073 | 2.085 | 1.731 |  | linearity bench |
 | Peak for 150,000 e-, whole channel after trim, 2 us (mV) | 295.8 | 268.0 | 320.9 | 316.3 | 269.8 | 285 to 315 at tt, 240 to 360 | channel bench |
-| Peak for 150,000 e-, whole channel after trim, 1 us (mV) | 289.6 | 264.7 | 310.8 | 312.5 | 260.1 |  | channel bench, crossing record |
+| Peak for 150,000 e-, whole channel after trim, 1 us (mV) | 289.6 | 264.7 | 310.8 | 312.5 | 259.9 |  | channel bench, crossing record |
 | Peaking time, 2 us (us) | 2.01 | 1.92 | 2.05 | 1.93 | 2.07 | 1.6 to 2.6; own 1.85 to 2.25 | pulse bench |
 | Peaking time, 1 us (us) | 1.03 | 0.98 | 1.06 | 0.91 | 1.14 | 0.8 to 1.3, own row | pulse bench |
 | INL, 3,000 to 150,000 e-, 2 us (% of 300 mV) | 0.40 | 0.41 | 0.41 | 0.82 | 0.26 | at most 1 | linearity bench |

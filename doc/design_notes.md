@@ -279,8 +279,8 @@ M_f.
   record of the revision before the shaping-time trim read 5.5 and 5.3 mV for the same steps. The own rows, 10 mV
   and from 1.8 V to either end of the range at tt, are met (1.77 and 4.77 mV).
 - ENC is 637 e- at tt on the extracted CSA against the 600 e- stretch row (583 to 683 e- over the corners of the
-  crossing record in the 2 us mode, 515 to 615 e- in the 1 us mode).
-- The tail 25 us after a full-scale pulse is 41 to 55 mV against the 3 mV stretch row (2 us mode, crossing
+  crossing record in the 2 us mode, 515 to 619 e- in the 1 us mode).
+- The tail 25 us after a full-scale pulse is 41 to 56 mV against the 3 mV stretch row (2 us mode, crossing
   record), for the reason above; in the 1 us mode 41 to 47 mV are left 12.5 us after full scale.
 - The 1 us mode peaks at 0.914 us at slow_cold_lowrc, under the 0.95 us that the crossing record aims at; its own
   row (0.8 to 1.3 us) is met at the five locked corners.
