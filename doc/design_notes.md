@@ -238,21 +238,25 @@ The shaping-time revision took about 18,600 CPU seconds in CI, which a 2-core ma
 now use KLU, and the decks that start from an operating point cap their steps at 50 ns instead of 10 ns. The four
 supply-step runs, each a whole power-up, are one run that calibrates once and then steps the supply four times.
 The clean-clone run that followed took 6,753 CPU seconds and 1,372 s on 8 cores (README). What we met on the way,
-each from a `signoff sim` run at tt:
+each from a run named in its item:
 
-- **KLU and the step cap move the figures a little.** The pulse deck's peak moved by 0.04% and its tail by 0.1%;
-  INL moved by up to 0.02 percentage points (0.800 to 0.817% at slow_cold_lowrc), peaking by up to 0.002 us. The
-  pulse bench, with its shaping-time search, went from 102 to 35 s a run, linearity from 158 to 67 s and enc from
-  71 to 39 s (user time of one `signoff sim` in both modes, halved).
-- **A looser tolerance flips a comparator decision.** `reltol=1e-3` cut the trim deck from 41 to 32 s but ended
-  its search at code 27 instead of 28, 2.88 mV from vref instead of 1.26 mV. The decks that clock the comparators
-  keep `reltol=1e-4`. trtol 7 instead of 1 gave the same time points.
+- **KLU and the step cap move the figures a little.** At tt (`signoff sim` of the pulse bench before and after)
+  the peak moved by 0.04% and the tail by 0.1%. Against the crossing record made before the change, the CI run
+  reads INL up to 0.02 percentage points apart (0.800 to 0.817% at slow_cold_lowrc) and peaking up to 0.002 us
+  apart at the five locked corners. The pulse bench, with its shaping-time search, went from 102 to 35 s a run,
+  linearity from 158 to 67 s and enc from 71 to 39 s (user time of one `signoff sim` at tt in both modes, halved).
+- **A looser tolerance flips a comparator decision.** In hand ngspice runs of the trim deck that `signoff sim`
+  wrote at tt (with KLU), `reltol=1e-3` cut it from 41 to 32 s but ended its search at code 27 instead of 28,
+  2.88 mV from vref instead of 1.26 mV. The decks that clock the comparators keep `reltol=1e-4`. trtol 7 instead
+  of 1 gave the same time points.
 - **The step cap does not help a deck that calibrates.** Each clock edge takes about 220 steps while the
-  comparators are enabled, and the cap acts only between edges: with a 400 ns cap the trim deck kept its 41 s.
+  comparators are enabled, and the cap acts only between edges: with a 400 ns cap the same hand run kept its 41 s.
   After done it does help, so the supply-step run uses 400 ns, which gave the step errors of a 100 ns cap to four
-  digits and took 316 s against 4 x 425 s for the four runs before.
+  digits (`signoff sim` at tt, slow_cold and fast_hot) and took 316 s at tt against 4 x 425 s for the four runs
+  before.
 - **The supply steps back to vdd are now measured too.** Each window runs from one step to the next, so it holds
-  the return. At tt the step back from 1.89 V moves out by 4.4 mV, about as far as the step to 1.71 V (4.8 mV).
+  the return. At tt the step back from 1.89 V moves out by 4.4 mV, about as far as the step to 1.71 V (4.8 mV),
+  in the CI run's waveform.
 
 ## Rate limit
 
