@@ -382,3 +382,9 @@ stage, F5 and F6 with the front-end rebuild.
      - Centre the code range on the corners once the replica is all MIM.
      - tautrim bench at all eleven corners
      - open, for the front-end rebuild
+   * - F7
+     - The INL rows named neither their line nor their charges, and other lines read higher at slow_cold_lowrc.
+     - documents unclear
+     - The datasheet names the least-squares line and its six charges.
+     - none, documents only
+     - closed

@@ -99,6 +99,9 @@ at 75,000 e- with the transistor channel's.
 | Model peak for 75,000 e- against the transistor channel, 2 us / 1 us (%) | 0.07 / 0.29 | 0.11 / 0.33 | 0.02 / 0.28 | 0.15 / 0.25 | 0.25 / 0.24 | within 3% (2 us) | model bench, model |
 | Model peaking time for 75,000 e-, 2 us / 1 us (us) | 2.02 / 1.05 | 1.94 / 1.00 | 2.05 / 1.08 | 1.91 / 0.95 | 2.10 / 1.16 | 1.6 to 2.6 and 0.8 to 1.3, own rows | model bench, model |
 
+In both modes INL is the largest deviation of the peak at out from the least-squares line through 3,000, 10,000,
+30,000, 60,000, 100,000 and 150,000 e-, and the gain rows give that line's slope.
+
 Across 20 mismatch samples at tt the trimmed baseline lands 0.33 to 2.78 mV from vref (trim bench, CI run). A
 supply step of 1 us from 1.8 V to either end of its range after calibration, or back, moves out by at most 4.77 mV
 at tt (CI run). A step of 180 mV across the whole range moves it by 6.64 mV at slow_cold (1.71 to 1.89 V) and
